@@ -1,0 +1,43 @@
+kurvefront ac: differential gain, upper and lower -3 dB corners
+
+.include ../cells/kf_channel.spice
+.include ../cells/kurvefront.spice
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref vref 0 0.6
+Rref vref vcm 10k
+
+* ELECTRODES
+* 300 mV electrode offset on inp, 51 kOhm || 47 nF each
+Vsigp sigp 0 0.3 ac 0.5
+Vsign sign 0 0 ac 0.5 180
+Relp sigp inp 51k
+Celp sigp inp 47n
+Reln sign inn 51k
+Celn sign inn 47n
+
+Xdut inp inn outp outn vcm vdd 0 kurvefront
+
+* ADC SAMPLING CAPACITORS
+Cadcp outp 0 5p
+Cadcn outn 0 5p
+
+.control
+set num_threads=1
+ac dec 40 0.1m 10meg
+let gain = db((v(outp) - v(outn)) / (v(sigp) - v(sign)))
+meas ac gain_200 find gain at=200
+let edge = gain_200 - 3
+meas ac f_upper when gain=edge cross=last
+meas ac f_lower when gain=edge cross=1
+if f_upper > 200
+  echo "gain_db = $&gain_200"
+  let f3db_khz = f_upper / 1000
+  echo "f3db_khz = $&f3db_khz"
+end
+if f_lower < 200
+  echo "fhp_hz = $&f_lower"
+end
+.endc
+.end

@@ -1,0 +1,55 @@
+kurvefront dc: idle current and operating point from the end of a transient
+
+.include ../cells/kf_channel.spice
+.include ../cells/kurvefront.spice
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref vref 0 0.6
+Rref vref vcm 10k
+
+* ELECTRODES
+Vsigp sigp 0 0.3
+Vsign sign 0 0
+Relp sigp inp 51k
+Celp sigp inp 47n
+Reln sign inn 51k
+Celn sign inn 47n
+
+Xdut inp inn outp outn vcm vdd 0 kurvefront
+
+* ADC SAMPLING CAPACITORS
+Cadcp outp 0 5p
+Cadcn outn 0 5p
+
+.control
+set num_threads=1
+save vdd outp outn vdd#branch xdut.xchannel.sump xdut.xchannel.sumn
++ xdut.xchannel.xcore.xstage1.tail xdut.xchannel.xcore.xcmfb.sap xdut.xchannel.xcore.xcmfb.sbp
++ xdut.xchannel.xcore.xcmfb.san xdut.xchannel.xcore.xcmfb.sbn
+tran 10u 2m 0 10u
+
+* averages over the last 0.5 ms
+let idd = -vdd#branch
+meas tran idd_avg avg idd from=1.5m to=2m
+meas tran vdd_avg avg v(vdd) from=1.5m to=2m
+meas tran tail_avg avg v(xdut.xchannel.xcore.xstage1.tail) from=1.5m to=2m
+let ocm = (v(outp) + v(outn)) / 2
+meas tran ocm_avg avg ocm from=1.5m to=2m
+let scm = (v(xdut.xchannel.sump) + v(xdut.xchannel.sumn)) / 2
+meas tran scm_avg avg scm from=1.5m to=2m
+let dda_top = max(max(v(xdut.xchannel.xcore.xcmfb.sap), v(xdut.xchannel.xcore.xcmfb.sbp)), max(v(xdut.xchannel.xcore.xcmfb.san), v(xdut.xchannel.xcore.xcmfb.sbn)))
+meas tran dda_top_max max dda_top from=1.5m to=2m
+
+let idd_ua = idd_avg * 1e6
+let tail_vsd_mv = (vdd_avg - tail_avg) * 1000
+let vocm_mv = ocm_avg * 1000
+let vsum_mv = scm_avg * 1000
+let dda_vsd_mv = (vdd_avg - dda_top_max) * 1000
+echo "idd_ua = $&idd_ua"
+echo "tail_vsd_mv = $&tail_vsd_mv"
+echo "vocm_mv = $&vocm_mv"
+echo "dda_vsd_mv = $&dda_vsd_mv"
+echo "vsum_mv = $&vsum_mv"
+.endc
+.end

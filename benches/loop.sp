@@ -1,0 +1,91 @@
+kurvefront loop: differential and common-mode loop gain by Tian's method
+
+.include ../cells/kf_channel.spice
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref vref 0 0.6
+Rref vref vcm 10k
+
+* ELECTRODES
+Vsigp sigp 0 0.3
+Vsign sign 0 0
+Relp sigp inp 51k
+Celp sigp inp 47n
+Reln sign inn 51k
+Celn sign inn 47n
+
+Xbias vdd 0 vbp vbn kf_bias
+Xchannel inp inn outp outn oap oan vcm vbp vbn vdd 0 kf_channel
+Cwvbp vbp vdd 30f
+Cwvbn vbn 0 30f
+
+* ADC SAMPLING CAPACITORS
+Cadcp outp 0 5p
+Cadcn outn 0 5p
+
+* INJECTION
+* Both loops are broken between the core's outputs (oap, oan) and the nets that feed the
+* CMFB, the feedback capacitors and the load (outp, outn). Each break has a series voltage
+* source and a shunt current source; both are zero at DC, so the operating point is the
+* closed loop's
+Vinjp outp oap dc 0 ac 0
+Vinjn outn oan dc 0 ac 0
+Iinjp 0 outp dc 0 ac 0
+Iinjn 0 outn dc 0 ac 0
+
+.control
+set num_threads=1
+
+* DIFFERENTIAL
+alter Vinjp acmag=1
+alter Vinjn acmag=-1
+ac dec 40 10 100meg
+let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
+alter Vinjp acmag=0
+alter Vinjn acmag=0
+alter Iinjp acmag=1
+alter Iinjn acmag=-1
+ac dec 40 10 100meg
+let idrv = i(Vinjp) - i(Vinjn)
+let ti = idrv / (2 - idrv)
+let loop_dm = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let mag_dm = db(loop_dm)
+let phase_dm = cph(loop_dm) * 180 / pi
+meas ac fc_dm when mag_dm=0 fall=1
+meas ac ph_dm find phase_dm when mag_dm=0 fall=1
+meas ac gain_dm_lf find mag_dm at=100
+let pm_dm_deg = 180 + ph_dm
+let ugf_dm_khz = fc_dm / 1000
+set pm_dm_deg = "$&pm_dm_deg"
+set ugf_dm_khz = "$&ugf_dm_khz"
+
+* COMMON MODE
+alter Iinjp acmag=0
+alter Iinjn acmag=0
+alter Vinjp acmag=1
+alter Vinjn acmag=1
+ac dec 40 10 100meg
+let tv = -(v(oap) + v(oan)) / (v(outp) + v(outn))
+alter Vinjp acmag=0
+alter Vinjn acmag=0
+alter Iinjp acmag=1
+alter Iinjn acmag=1
+ac dec 40 10 100meg
+let idrv = i(Vinjp) + i(Vinjn)
+let ti = idrv / (2 - idrv)
+let loop_cm = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let mag_cm = db(loop_cm)
+let phase_cm = cph(loop_cm) * 180 / pi
+meas ac fc_cm when mag_cm=0 fall=1
+meas ac ph_cm find phase_cm when mag_cm=0 fall=1
+meas ac gain_cm_lf find mag_cm at=100
+
+let pm_cm_deg = 180 + ph_cm
+let ugf_cm_khz = fc_cm / 1000
+echo "pm_dm_deg = $pm_dm_deg"
+echo "pm_cm_deg = $&pm_cm_deg"
+echo "ugf_dm_khz = $ugf_dm_khz"
+echo "ugf_cm_khz = $&ugf_cm_khz"
+.endc
+.end

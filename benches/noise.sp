@@ -1,0 +1,74 @@
+kurvefront noise: input-referred noise from 1 Hz to 250 Hz
+
+.include ../cells/kf_channel.spice
+.include ../cells/kurvefront.spice
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref vref 0 0.6
+Rref vref vcm 10k
+
+* ELECTRODES
+* Vdiff is the noise input; the electrode resistors are kept noiseless so that only the
+* channel is referred to the input
+Vdiff diff 0 0 ac 1
+Eelp sigp offp diff 0 0.5
+Eeln sign 0 diff 0 -0.5
+Voffp offp 0 0.3
+Relp sigp inp 51k noisy=0
+Celp sigp inp 47n
+Reln sign inn 51k noisy=0
+Celn sign inn 47n
+
+Xdut inp inn outp outn vcm vdd 0 kurvefront
+
+* ADC SAMPLING CAPACITORS
+Cadcp outp 0 5p
+Cadcn outn 0 5p
+
+* PSEUDO-RESISTOR PROBE
+* ngspice junctions are silent in .noise, so the pseudo-resistor share is estimated from
+* its small-signal R, taken here from two spare instances at +-10 mV around 0.6 V
+Vprobeupper probeupper 0 0.61
+Vprobelower probelower 0 0.59
+Vprobeout probeout 0 0.6
+Xprobeupper probeupper probeout 0 kf_pseudores
+Xprobelower probelower probeout 0 kf_pseudores
+
+* DEVICE TEMPERATURE
+Bcelsius celsius 0 V=temper
+
+* INPUT CAPACITOR PROBE
+* ten units of Cin at this corner's MIM capacitance
+Vcapprobe capprobe 0 0 ac 1
+Xcapprobe capprobe 0 kf_cap10
+
+.control
+set num_threads=1
+
+* PROBES
+op
+let r_small = 0.02 / abs(i(Vprobeupper) - i(Vprobelower))
+let kelvin = 273.15 + v(celsius)
+set r_small = "$&r_small"
+set kelvin = "$&kelvin"
+ac lin 1 1k 1k
+let cin = 5 * abs(i(Vcapprobe)) / (2 * pi * 1k)
+set cin = "$&cin"
+
+* NOISE
+noise v(outp, outn) Vdiff dec 20 1 250
+setplot noise2
+let sim_uvrms = inoise_total * 1e6
+let est_sq = 2 * 1.380649e-23 * $kelvin / (pi * pi * $r_small * $cin * $cin) * (1 - 1/250)
+let pseudo_est_uvrms = sqrt(est_sq) * 1e6
+let vin_uvrms = sqrt(sim_uvrms^2 + pseudo_est_uvrms^2)
+let r_probe_tohm = $r_small / 1e12
+let cin_pf = $cin * 1e12
+echo "noise_sim_uvrms = $&sim_uvrms"
+echo "pseudo_est_uvrms = $&pseudo_est_uvrms"
+echo "vin_uvrms = $&vin_uvrms"
+echo "r_probe_tohm = $&r_probe_tohm"
+echo "cin_pf = $&cin_pf"
+.endc
+.end

@@ -1,0 +1,30 @@
+* kf_cmfb: difference-difference CMFB amplifier with degenerated pairs
+
+.subckt kf_cmfb sensep sensen vcm cmfb vbp vdd vss
+
+* P PAIR
+* Each pair has two half tails with a resistor between the sources. 1 uA x 250 kOhm keeps
+* both devices on for +-0.25 V of output swing, so the CM gain holds at full swing.
+* Each half tail is one mirror unit
+Xtap sap vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtbp sbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 250 kOhm, 0.35 um x 265 um
+Xrdp sap sbp vss sky130_fd_pr__res_high_po w=0.35 l=265
+* lvt, W/L 10 in weak inversion, Vsg near 0.6 V at -20 C leaves the half tails in saturation;
+* wells on the sources
+Xsp cmfb sensep sap sap sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=21 ps=42
+Xrp vss vcm sbp sbp sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=21 ps=42
+
+* N PAIR
+Xtan san vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtbn sbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrdn san sbn vss sky130_fd_pr__res_high_po w=0.35 l=265
+Xsn cmfb sensen san san sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=21 ps=42
+Xrn vss vcm sbn sbn sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=21 ps=42
+
+* CMFB DIODE
+* The sense halves sum to 2 uA at balance. W = 4 um at L = 20 um is four thirds of a load,
+* so each cmfb load copies 1.5 uA when the outputs sit at vcm
+Xdio cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends kf_cmfb

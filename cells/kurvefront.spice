@@ -1,0 +1,13 @@
+* kurvefront: one ECG amplifier channel with its bias
+
+.subckt kurvefront inp inn outp outn vcm vdd vss
+
+Xbias vdd vss vbp vbn kf_bias
+Xchannel inp inn outp outn outp outn vcm vbp vbn vdd vss kf_channel
+
+* WIRE ESTIMATES
+* bias lines run from kf_bias to the channel
+Cwvbp vbp vdd 30f
+Cwvbn vbn vss 30f
+
+.ends kurvefront
