@@ -24,17 +24,20 @@ Xinn4 d1n sumn tail tail sky130_fd_pr__pfet_01v8_lvt L=4 W=100 nf=2 ad=14.5 as=2
 * current moves from the pair to these two devices and is shared equally between d1p and
 * d1n. Stage 2 then stays on and the CMFB keeps the outputs at vcm, so both outputs can
 * never settle at vdd. With the pair gates at 0.6 V they take under 1 % of the tail.
-* W/L 20 each lets them carry the whole tail with its gate-drive at -20 C
-Xsteerp d1p vbn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=2 ad=5.8 as=11.6 pd=41 ps=82
-Xsteern d1n vbn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=2 ad=5.8 as=11.6 pd=41 ps=82
+* W/L 80 each, so that they carry nearly the whole tail at 1.62 V and -20 C, where the tail
+* is left with about 0.15 V
+Xsteerp d1p vbn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=8 ad=23.2 as=26.1 pd=165 ps=186
+Xsteern d1n vbn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=8 ad=23.2 as=26.1 pd=165 ps=186
 
 * LOADS
 * Half of each load is fixed on vbn and half follows cmfb, so the CM loop only corrects
-* the residue. L = 20 um because load flicker referred to the input falls as 1/L^2;
-* W = 3 um matches the vbn diode in kf_bias, 1.5 uA each
+* the residue. L = 20 um because load flicker referred to the input falls as 1/L^2.
+* The fixed half is the vbn diode of kf_bias, 1.5 uA
 Xldp d1p vbn vss vss sky130_fd_pr__nfet_01v8 L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlcp d1p cmfb vss vss sky130_fd_pr__nfet_01v8 L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xldn d1n vbn vss vss sky130_fd_pr__nfet_01v8 L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlcn d1n cmfb vss vss sky130_fd_pr__nfet_01v8 L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The cmfb half is four times wider so that cmfb sits near 0.6 V at 85 C, below the sources
+* of the CMFB pairs when an output swings down to 0.35 V; 3/4 of the CMFB diode, 1.5 uA
+Xlcp d1p cmfb vss vss sky130_fd_pr__nfet_01v8 L=20 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xlcn d1n cmfb vss vss sky130_fd_pr__nfet_01v8 L=20 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .ends kf_stage1

@@ -1,0 +1,41 @@
+# kurvefront: `make` runs every bench at the typical corner, `make test` is the CI job
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+BENCHES := ac noise dc tran swing loop reject startup recover pseudores
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup tools test pytest signoff clean
+
+all: setup
+	signoff sim signoff/kurvefront.toml $(BENCHES) --corner tt -j $(JOBS) --out build/signoff/typical
+	@cat build/signoff/typical/spec/table.md
+
+# SETUP
+setup: tools build/setup.stamp
+
+tools:
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# TESTS
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: setup
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
