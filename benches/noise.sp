@@ -1,7 +1,10 @@
 kurvefront noise: input-referred noise from 1 Hz to 250 Hz
 
+.include ../cells/kf_stage1.spice
+.include ../cells/kf_stage2.spice
+.include ../cells/kf_cmfb.spice
+.include ../cells/kf_pseudores.spice
 .include ../cells/kf_channel.spice
-.include ../cells/kurvefront.spice
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -20,15 +23,52 @@ Celp sigp inp 47n
 Reln sign inn 51k noisy=0
 Celn sign inn 47n
 
-Xdut inp inn outp outn vcm vdd 0 kurvefront
+* CHANNEL
+* ngspice's adjoint noise solve returns millivolts of nonsense once the off pseudo-resistor
+* devices are in the circuit, while a forward .ac of the same circuit is clean. This deck
+* therefore wires kf_core and kf_channel from their blocks and puts a noiseless resistor in
+* place of each kf_pseudores, set below to the R of two real instances at this corner.
+* The pseudo-resistors' share is the estimate, as their junctions are silent in .noise anyway
+Xbias vdd 0 vbp vbn kf_bias
+Cwvbp vbp vdd 30f
+Cwvbn vbn 0 30f
+Xstage1 sump sumn d1p d1n cmfb vbp vbn vdd 0 kf_stage1
+Xstage2 d1p d1n outp outn vbp vdd 0 kf_stage2
+Xcmfb outp outn vcm cmfb vbp vdd 0 kf_cmfb
+Rpseudop sumn outp 1e12 noisy=0
+Rpseudon sump outn 1e12 noisy=0
+Cwsump sump 0 15f
+Cwsumn sumn 0 15f
+Cwd1p d1p 0 10f
+Cwd1n d1n 0 10f
+Cwoap outp 0 20f
+Cwoan outn 0 20f
+Cwcmfb cmfb 0 15f
+Cwvbpcore vbp 0 20f
+Cwvbncore vbn 0 10f
+Xcinp1 inp sump kf_cap10
+Xcinp2 inp sump kf_cap10
+Xcinp3 inp sump kf_cap10
+Xcinp4 inp sump kf_cap10
+Xcinp5 inp sump kf_cap10
+Xcinn1 inn sumn kf_cap10
+Xcinn2 inn sumn kf_cap10
+Xcinn3 inn sumn kf_cap10
+Xcinn4 inn sumn kf_cap10
+Xcinn5 inn sumn kf_cap10
+Xcfp outp sumn sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+Xcfn outn sump sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+Cwinp inp 0 200f
+Cwinn inn 0 200f
+Cwoutp outp 0 30f
+Cwoutn outn 0 30f
 
 * ADC SAMPLING CAPACITORS
 Cadcp outp 0 5p
 Cadcn outn 0 5p
 
 * PSEUDO-RESISTOR PROBE
-* ngspice junctions are silent in .noise, so the pseudo-resistor share is estimated from
-* its small-signal R, taken here from two spare instances at +-10 mV around 0.6 V
+* small-signal R of two real instances at +-10 mV about 0.6 V
 Vprobeupper probeupper 0 0.61
 Vprobelower probelower 0 0.59
 Vprobeout probeout 0 0.6
@@ -57,6 +97,13 @@ let cin = 5 * abs(i(Vcapprobe)) / (2 * pi * 1k)
 set cin = "$&cin"
 
 * NOISE
+* The probe instances stay in the circuit, and their nearly floating inner nodes break the
+* adjoint solve as well. Forward-biasing them hard gives those nodes a real conductance;
+* they are driven by their own sources and do not touch the channel
+alter Vprobeupper dc=1.2
+alter Vprobelower dc=1.2
+alter Rpseudop = $r_small
+alter Rpseudon = $r_small
 noise v(outp, outn) Vdiff dec 20 1 250
 setplot noise2
 let sim_uvrms = inoise_total * 1e6
