@@ -10,7 +10,7 @@ Vacross sumr fbr 0
 Xres sumr fbr 0 kf_pseudores
 
 * SUMMING-NODE DROP
-* only capacitance holds sum, as in the channel, so all well leakage comes from fb
+* only capacitance holds sum, as in the channel, so any leakage into the string shows here
 Vfbd fbd 0 0.6
 Cin sumd 0 20p
 Xdrop sumd fbd 0 kf_pseudores
@@ -51,7 +51,7 @@ foreach end 0.3 -0.3
   let isum = -i(Vacross)
   let r_tohm = 1e-12 * $end / (isum[30] - isum[0])
   if $same <> 0 & length(isum) = 31 & r_tohm > 0
-    echo "r_tohm = $&r_tohm"
+    echo "r_large_tohm = $&r_tohm"
   else
     echo "pseudores: no resistance at $end V"
   end

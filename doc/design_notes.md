@@ -25,3 +25,15 @@ Each entry is a design failure met while building the channel, with its cause an
 - Seen: 615 mV at all three corners.
 - Cause: the CM loop gain seen at the loads is only about I/V (1.5 uA over the 0.25 V linear range, 6 uS), so every percent of ratio error between the tail, the fixed loads and the CMFB diode moves the output CM by about 4 mV. The tail runs about 3 % under its mirror ratio at its lower source-drain voltage, and the vbn unit about 3 % under 1.5 uA.
 - Fix: the CMFB diode width sets the copy ratio and was chosen for the ratio the currents really have (W = 16 um with the final kf_bias). The output CM is 600 to 603 mV at the three corners. The error is systematic, so it tracks across corners. It is not yet checked under mismatch.
+
+## Summing nodes pulled down by the pseudo-resistor wells
+
+- Seen: with ten series elements, each in its own floating n-well tied to its sum-side terminal (the plan's arrangement), the pseudores bench put sum 373 mV below fb at ff_hot. In the whole channel the summing nodes sat at 190 mV at tt, 0.2 mV at ss_cold and 229 mV at ff_hot, and the gain fell to 25 to 32 dB.
+- Cause: every floating well leaks to the substrate (80 fA for a minimum well at 85 C, from the kit's n-well diode with its drawn area), and that current has to cross the string from fb. The drop grows with the square of the element count. At tt and cold the real leakage is tiny, but ngspice puts gmin (1e-15 S) across each well diode, and the string is then hundreds of TOhm, so the simulated drop is even larger. Lower gmin does not converge.
+- Second attempt: elements on a replica gate bias (lvt, gate held a PTAT offset below a replica at the 0.6 V level). The string came out at 0.3 to 6 GOhm and fell by another factor of 50 with 0.3 V across, so it was dropped.
+- Fix (third arrangement): all eight elements sit in one n-well tied to fb, with their gates on fb. The output supplies the well leakage, so sum stays within 3 mV of the output level at every corner (sum_cm row, 600 to 603 mV). The price is that one p+ diffusion on sum sets R: 0.15 TOhm at ff_hot against the planned 1.15 TOhm, a high-pass corner near 3 Hz there, and a 0.4 dB loss of a +-0.25 V swing at 200 Hz when hot, from forward conduction of that diffusion on negative peaks. The pseudo_r row stays open.
+
+## ngspice's noise analysis with the pseudo-resistors
+
+- Seen: the noise bench reported 14 mVrms, almost all of it from common-mode sources (the input tail, the bias mirrors) reaching the differential output. A forward .ac with a current injected at the tail gives 4e-17 V per pA at the output, so the adjoint solve, not the circuit, is wrong. It happens with any off MOS device between a summing node and an output at gmin 1e-14 and lower, and with the probe instances' floating inner nodes anywhere in the deck. A diode or a plain resistor in the same place is fine.
+- Fix: the noise bench wires the channel from its blocks and puts a noiseless resistor in place of each pseudo-resistor, set to the small-signal R of two real instances at that corner. The probe instances are forward-biased hard after their operating point, so that their inner nodes are well conditioned during the sweep. The pseudo-resistor share is the estimate 2kT/(pi^2 R Cin^2), root-sum-squared into vin_uvrms.
