@@ -16,6 +16,7 @@ Xsp cmfb sensep sap sap sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 
 Xrp vss vcm sbp sbp sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=21 ps=42
 
 * N PAIR
+* same sizes as the P pair
 Xtan san vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xtbn sbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xrdn san sbn vss sky130_fd_pr__res_high_po w=0.35 l=265

@@ -13,6 +13,7 @@ Xccp oap zp sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
 Xrzp zp d1p vss sky130_fd_pr__res_high_po w=1.41 l=110
 
 * N SIDE
+* same sizes as the P side
 Xcsn oan d1n vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=21 ps=42
 Xsrcn oan vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=24 nf=2 ad=3.5 as=7.0 pd=25 ps=50
 Xccn oan zn sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
