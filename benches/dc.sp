@@ -25,20 +25,20 @@ Cadcn outn 0 5p
 .control
 set num_threads=1
 save vdd outp outn vdd#branch xdut.xchannel.sump xdut.xchannel.sumn
-+ xdut.xchannel.xcore.xstage1.tail xdut.xchannel.xcore.xcmfb.sap xdut.xchannel.xcore.xcmfb.sbp
-+ xdut.xchannel.xcore.xcmfb.san xdut.xchannel.xcore.xcmfb.sbn
++ xdut.xchannel.xcore.xota.xstage1.tail xdut.xchannel.xcore.xota.xcmfb.sap xdut.xchannel.xcore.xota.xcmfb.sbp
++ xdut.xchannel.xcore.xota.xcmfb.san xdut.xchannel.xcore.xota.xcmfb.sbn
 tran 10u 2m 0 10u
 
 * averages over the last 0.5 ms
 let idd = -vdd#branch
 meas tran idd_avg avg idd from=1.5m to=2m
 meas tran vdd_avg avg v(vdd) from=1.5m to=2m
-meas tran tail_avg avg v(xdut.xchannel.xcore.xstage1.tail) from=1.5m to=2m
+meas tran tail_avg avg v(xdut.xchannel.xcore.xota.xstage1.tail) from=1.5m to=2m
 let ocm = (v(outp) + v(outn)) / 2
 meas tran ocm_avg avg ocm from=1.5m to=2m
 let scm = (v(xdut.xchannel.sump) + v(xdut.xchannel.sumn)) / 2
 meas tran scm_avg avg scm from=1.5m to=2m
-let dda_top = max(max(v(xdut.xchannel.xcore.xcmfb.sap), v(xdut.xchannel.xcore.xcmfb.sbp)), max(v(xdut.xchannel.xcore.xcmfb.san), v(xdut.xchannel.xcore.xcmfb.sbn)))
+let dda_top = max(max(v(xdut.xchannel.xcore.xota.xcmfb.sap), v(xdut.xchannel.xcore.xota.xcmfb.sbp)), max(v(xdut.xchannel.xcore.xota.xcmfb.san), v(xdut.xchannel.xcore.xota.xcmfb.sbn)))
 meas tran dda_top_max max dda_top from=1.5m to=2m
 
 let idd_ua = idd_avg * 1e6

@@ -4,6 +4,7 @@ kurvefront noise: input-referred noise from 1 Hz to 250 Hz
 .include ../cells/kf_stage2.spice
 .include ../cells/kf_cmfb.spice
 .include ../cells/kf_pseudores.spice
+.include ../cells/kf_ota.spice
 .include ../cells/kf_channel.spice
 
 * SUPPLY AND REFERENCE
@@ -26,26 +27,15 @@ Celn sign inn 47n
 * CHANNEL
 * ngspice's adjoint noise solve returns millivolts of nonsense once the off pseudo-resistor
 * devices are in the circuit, while a forward .ac of the same circuit is clean. This deck
-* therefore wires kf_core and kf_channel from their blocks and puts a noiseless resistor in
-* place of each kf_pseudores, set below to the R of two real instances at this corner.
+* therefore wires kf_channel from kf_ota and puts a noiseless resistor in place of each
+* kf_pseudores, set below to the R of two real instances at this corner.
 * The pseudo-resistors' share is the estimate, as their junctions are silent in .noise anyway
 Xbias vdd 0 vbp vbn kf_bias
 Cwvbp vbp vdd 30f
 Cwvbn vbn 0 30f
-Xstage1 sump sumn d1p d1n cmfb vbp vbn vdd 0 kf_stage1
-Xstage2 d1p d1n outp outn vbp vdd 0 kf_stage2
-Xcmfb outp outn vcm cmfb vbp vdd 0 kf_cmfb
+Xota sump sumn outp outn outp outn vcm vbp vbn vdd 0 kf_ota
 Rpseudop sumn outp 1e12 noisy=0
 Rpseudon sump outn 1e12 noisy=0
-Cwsump sump 0 15f
-Cwsumn sumn 0 15f
-Cwd1p d1p 0 10f
-Cwd1n d1n 0 10f
-Cwoap outp 0 20f
-Cwoan outn 0 20f
-Cwcmfb cmfb 0 15f
-Cwvbpcore vbp 0 20f
-Cwvbncore vbn 0 10f
 Xcinp1 inp sump kf_cap10
 Xcinp2 inp sump kf_cap10
 Xcinp3 inp sump kf_cap10

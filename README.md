@@ -67,7 +67,8 @@ The sign-off tool `signoff` must be on the PATH, with ngspice and the SKY130 PDK
 | kf_cmfb | `cells/kf_cmfb.spice` | two degenerated lvt pairs comparing each output with vcm, summed into the cmfb diode |
 | kf_pseudores | `cells/kf_pseudores.spice` | eight minimum-diffusion pfet_01v8 in series, in one n-well on the output, with its well diode |
 | kf_bias | `cells/kf_bias.spice` | beta multiplier with N = 8 and a res_high_po resistor, start-up latch, vbp and vbn with decoupling |
-| kf_core | `cells/kf_core.spice` | stage 1, stage 2, CMFB and pseudo-resistors; the cell to be drawn |
+| kf_ota | `cells/kf_ota.spice` | stage 1, stage 2 and CMFB with their wire estimates |
+| kf_core | `cells/kf_core.spice` | kf_ota and the two pseudo-resistors; the cell to be drawn |
 | kf_channel | `cells/kf_channel.spice` | kf_core with Cin (50 units) and Cf (1 unit) |
 | kurvefront | `cells/kurvefront.spice` | kf_bias and one kf_channel |
 
