@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 BENCHES := ac noise dc tran swing loop reject startup recover pseudores
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tools test pytest signoff clean
+.PHONY: all setup tools test pytest signoff crossings clean
 
 all: setup
 	signoff sim signoff/kurvefront.toml $(BENCHES) --corner tt -j $(JOBS) --out build/signoff/typical
@@ -36,6 +36,14 @@ signoff: setup
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# CROSSINGS
+# Outside CI: the corners' process and temperature with the other end of the supply range
+CROSS_BENCHES := ac noise dc tran swing loop startup recover
+
+crossings: setup
+	signoff sim signoff/kurvefront.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=1.98 -j $(JOBS) --out build/signoff/cross_ss_cold_1v98
+	signoff sim signoff/kurvefront.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.62 -j $(JOBS) --out build/signoff/cross_ff_hot_1v62
 
 clean:
 	rm -rf build
