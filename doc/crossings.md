@@ -16,4 +16,4 @@ The three sign-off corners tie slow silicon to cold and low supply, and fast sil
 | 200 Hz gain in the full transient | 33.95 dB | 33.93 dB |
 | bias start-up on ratio | 1.00 | 1.00 |
 
-Every row of the specification and of the project holds at both crossings. Passives at the opposite end (resistors and capacitors high against ff, low against ss) were not run, because the sign-off corners fix res and cap with the process and `signoff sim --at` only moves the supply here. They stay to be done with the layout.
+Every row of the specification and of the project holds at both crossings. Passives at the opposite end (resistors and capacitors high against ff, low against ss) have not been run. The sign-off corners tie res and cap to the process, and `signoff sim --at` sets deck parameters rather than the kit's resistor and capacitor corners, so this crossing needs corners of its own.
