@@ -26,6 +26,13 @@ Cadcn outn 0 5p
 set num_threads=1
 save outp outn
 
+* OUTPUT COMMON MODE
+op
+let vocm_mismatch_mv = 500 * (v(outp) + v(outn))
+let vout_offset_mv = 1000 * (v(outp) - v(outn))
+set vocm_mismatch_mv = "$&vocm_mismatch_mv"
+set vout_offset_mv = "$&vout_offset_mv"
+
 * DIFFERENTIAL GAIN
 alter Vsigp acmag=0.5
 alter Vsign acmag=-0.5
@@ -59,5 +66,7 @@ let vdd_atten_1mhz_db = -db(avdd_1meg)
 echo "psrr_db = $&psrr_db"
 echo "vdd_atten_1mhz_db = $&vdd_atten_1mhz_db"
 echo "cmrr_db = $cmrr_db"
+echo "vocm_mismatch_mv = $vocm_mismatch_mv"
+echo "vout_offset_mv = $vout_offset_mv"
 .endc
 .end

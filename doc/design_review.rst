@@ -26,7 +26,7 @@ The plan was reviewed twice before design work, by reading it against the specif
      - A 20 % CMFB share of the loads turns a 2 % tail error into 20 mV of output CM and eats the tail margin.
      - high
      - Half of each load is on cmfb. The CMFB diode width is set for the real current ratio (see the design notes).
-     - ``vocm``, ``tail_headroom``, ``pm_cm``.
+     - ``vocm``, ``vocm_mismatch`` (20 mismatch samples, 589 to 617 mV), ``tail_headroom``, ``pm_cm``.
    * - 4
      - 8 um NMOS loads make 4.1 uVrms of flicker noise against a 1.5 uV line.
      - medium

@@ -39,6 +39,7 @@ The project holds some rows of its own:
 | figure | limit | tt | all three corners |
 |---|---|---|---|
 | output common mode at idle | 580 to 620 mV | 602 mV | 600 to 603 mV |
+| output common mode, 20 mismatch samples | 580 to 620 mV | 589 to 617 mV | tt only |
 | CMFB half-tail source-drain voltage | at least 150 mV | 715 mV | 379 (ss_cold) to 1063 mV |
 | output common mode at +-0.25 V swing | 580 to 620 mV | 602 to 603 mV | 588 (ff_hot) to 603 mV |
 | output common mode after a start at vdd | 580 to 620 mV | 604 mV | 603 to 605 mV |
@@ -94,7 +95,7 @@ Every bench feeds each electrode through 51 kOhm in parallel with 47 nF, the ref
 | tran | 25 ms transient with offset, mains CM and supply ripple | gain_db, phase_deg (`benches/measure.py`) |
 | swing | 25 ms transient at +-0.25 V per output | vocm_mv, swing_mv (`benches/measure.py`) |
 | loop | Tian's method at the core's outputs | pm_dm_deg, pm_cm_deg, unity-gain frequencies |
-| reject | .ac on the supply and the input CM, 20 mismatch samples | psrr_db, vdd_atten_1mhz_db, cmrr_db |
+| reject | operating point and .ac on the supply and the input CM, 20 mismatch samples | psrr_db, vdd_atten_1mhz_db, cmrr_db, vocm_mismatch_mv, vout_offset_mv |
 | startup | kf_bias from 0 V with 10 us and 10 ms ramps | on_ratio |
 | recover | 5 ms from outputs and summing nodes at vdd | vocm_mv |
 | pseudores | DC on one kf_pseudores | r_tohm, r_large_tohm, sum_drop_mv |

@@ -24,7 +24,7 @@ Each entry is a design failure met while building the channel, with its cause an
 
 - Seen: 615 mV at all three corners.
 - Cause: the CM loop gain seen at the loads is only about I/V (1.5 uA over the 0.25 V linear range, 6 uS), so every percent of ratio error between the tail, the fixed loads and the CMFB diode moves the output CM by about 4 mV. The tail runs about 3 % under its mirror ratio at its lower source-drain voltage, and the vbn unit about 3 % under 1.5 uA.
-- Fix: the CMFB diode width sets the copy ratio and was chosen for the ratio the currents really have (W = 16 um with the final kf_bias). The output CM is 600 to 603 mV at the three corners. The error is systematic, so it tracks across corners. It is not yet checked under mismatch.
+- Fix: the CMFB diode width sets the copy ratio and was chosen for the ratio the currents really have (W = 16 um with the final kf_bias). The output CM is 600 to 603 mV at the three corners. The error is systematic, so it tracks across corners. Under mismatch it is not: the reject bench's 20 samples at tt give 589 to 617 mV (sigma 6.8 mV), inside the vocm_mismatch row but with little margin. More CM loop gain, not a different trim, is the cure.
 
 ## Summing nodes pulled down by the pseudo-resistor wells
 
