@@ -27,8 +27,8 @@ Celn sign inn 47n
 * CHANNEL
 * ngspice's adjoint noise solve returns millivolts of nonsense once the off pseudo-resistor
 * devices are in the circuit, while a forward .ac of the same circuit is clean. This deck
-* therefore wires kf_channel from kf_ota and puts a noiseless resistor in place of each
-* kf_pseudores, set below to the R of two real instances at this corner.
+* therefore wires the channel from kf_ota and kf_capnet and puts a noiseless resistor in
+* place of each kf_pseudores, set below to the R of two real instances at this corner.
 * The pseudo-resistors' share is the estimate, as their junctions are silent in .noise anyway
 Xbias vdd 0 vbp vbn kf_bias
 Cwvbp vbp vdd 30f
@@ -36,22 +36,7 @@ Cwvbn vbn 0 30f
 Xota sump sumn outp outn outp outn vcm vbp vbn vdd 0 kf_ota
 Rpseudop sumn outp 1e12 noisy=0
 Rpseudon sump outn 1e12 noisy=0
-Xcinp1 inp sump kf_cap10
-Xcinp2 inp sump kf_cap10
-Xcinp3 inp sump kf_cap10
-Xcinp4 inp sump kf_cap10
-Xcinp5 inp sump kf_cap10
-Xcinn1 inn sumn kf_cap10
-Xcinn2 inn sumn kf_cap10
-Xcinn3 inn sumn kf_cap10
-Xcinn4 inn sumn kf_cap10
-Xcinn5 inn sumn kf_cap10
-Xcfp outp sumn sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-Xcfn outn sump sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-Cwinp inp 0 200f
-Cwinn inn 0 200f
-Cwoutp outp 0 30f
-Cwoutn outn 0 30f
+Xcapnet inp inn sump sumn outp outn 0 kf_capnet
 
 * ADC SAMPLING CAPACITORS
 Cadcp outp 0 5p

@@ -15,11 +15,8 @@ Xunit9 top bottom sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 Xunit10 top bottom sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 .ends kf_cap10
 
-* oap and oan are separate from outp and outn so that a loop bench can break both
-* loops between them
-.subckt kf_channel inp inn outp outn oap oan vcm vbp vbn vdd vss
-
-Xcore sump sumn oap oan outp outn outp outn vcm vbp vbn vdd vss kf_core
+* The capacitor network of the channel: Cin, crossed Cf and the wire estimates around them
+.subckt kf_capnet inp inn sump sumn outp outn vss
 
 * INPUT CAPACITORS
 * 50 units a side, 20 pF
@@ -45,5 +42,14 @@ Cwinp inp vss 200f
 Cwinn inn vss 200f
 Cwoutp outp vss 30f
 Cwoutn outn vss 30f
+
+.ends kf_capnet
+
+* oap and oan are separate from outp and outn so that a loop bench can break both
+* loops between them
+.subckt kf_channel inp inn outp outn oap oan vcm vbp vbn vdd vss
+
+Xcore sump sumn oap oan outp outn outp outn vcm vbp vbn vdd vss kf_core
+Xcapnet inp inn sump sumn outp outn vss kf_capnet
 
 .ends kf_channel

@@ -70,7 +70,7 @@ The sign-off tool `signoff` must be on the PATH, with ngspice and the SKY130 PDK
 | kf_bias | `cells/kf_bias.spice` | beta multiplier with N = 8 and a res_high_po resistor, start-up latch, vbp and vbn with decoupling |
 | kf_ota | `cells/kf_ota.spice` | stage 1, stage 2 and CMFB with their wire estimates |
 | kf_core | `cells/kf_core.spice` | kf_ota and the two pseudo-resistors; the cell to be drawn |
-| kf_channel | `cells/kf_channel.spice` | kf_core with Cin (50 units) and Cf (1 unit) |
+| kf_channel | `cells/kf_channel.spice` | kf_core with kf_capnet: Cin (50 units), Cf (1 unit) and their wire estimates |
 | kurvefront | `cells/kurvefront.spice` | kf_bias and one kf_channel |
 
 ### Ports
