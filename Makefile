@@ -2,12 +2,12 @@
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-BENCHES := ac noise dc tran swing loop reject startup recover pseudores
+BENCHES := ac noise dc tran swing loop reject startup recover pseudores bias step lowtone
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tools test pytest signoff crossings clean
+.PHONY: all setup tools layout layout-plot test pytest signoff crossings mismatch recovery clean
 
-all: setup
+all: setup layout
 	signoff sim signoff/kurvefront.toml $(BENCHES) --corner tt -j $(JOBS) --out build/signoff/typical
 	@cat build/signoff/typical/spec/table.md
 
@@ -15,7 +15,7 @@ all: setup
 setup: tools build/setup.stamp
 
 tools:
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice magic netgen signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 
@@ -24,26 +24,50 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@touch $@
 
+# LAYOUT
+layout: setup
+	$(PYTHON) layout/kf_core.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py
+
 # TESTS
 test: pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: setup
+signoff: setup layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-# CROSSINGS
-# Outside CI: the corners' process and temperature with the other end of the supply range
-CROSS_BENCHES := ac noise dc tran swing loop startup recover
+# OUTSIDE CI
+# Supply and passive crossings of the specification's ranges
+CROSS_BENCHES := ac noise dc tran swing loop startup recover pseudores bias step lowtone
+CROSS_CORNERS := ss_cold_1v98,ff_hot_1v62,ff_hot_1v62_passive_high,ss_cold_1v98_passive_low
 
-crossings: setup
-	signoff sim signoff/kurvefront.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=1.98 -j $(JOBS) --out build/signoff/cross_ss_cold_1v98
-	signoff sim signoff/kurvefront.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.62 -j $(JOBS) --out build/signoff/cross_ff_hot_1v62
+crossings: setup layout
+	signoff sim crossings/kurvefront.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j $(JOBS) --out build/signoff/crossings
+	@cat build/signoff/crossings/spec/table.md
+
+# 200 fixed-seed mismatch samples of the benches whose rows draw samples
+MISMATCH_SAMPLES := 200
+
+# signoff exits non-zero when a sample misses a row; the summary is still written, then
+# the target fails with that status
+mismatch: setup layout
+	@status=0; \
+	signoff sim signoff/kurvefront.toml reject --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/signoff/mismatch || status=$$?; \
+	$(PYTHON) benches/mismatch.py build/signoff/mismatch/spec/reject --samples $(MISMATCH_SAMPLES) > build/signoff/mismatch/summary.md || exit 1; \
+	cat build/signoff/mismatch/summary.md; \
+	exit $$status
+
+# Return of the summing nodes after a start at vdd, up to 1e5 s
+recovery: setup layout
+	signoff sim long/kurvefront.toml recover_long --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/signoff/recovery
 
 clean:
 	rm -rf build

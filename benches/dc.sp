@@ -1,7 +1,6 @@
 kurvefront dc: idle current and operating point from the end of a transient
 
 .include ../cells/kf_channel.spice
-.include ../cells/kurvefront.spice
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -16,7 +15,14 @@ Celp sigp inp 47n
 Reln sign inn 51k
 Celn sign inn 47n
 
-Xdut inp inn outp outn vcm vdd 0 kurvefront
+* CHANNEL
+* Wired here from kf_bias, kf_core and kf_capnet as in kurvefront, because signoff maps
+* probes inside kf_core to its extracted netlist only through an instance in the deck
+Xbias vdd 0 vbp vbn kf_bias
+Xcore sump sumn outp outn outp outn outp outn vcm vbp vbn vdd 0 kf_core
+Xcapnet inp inn sump sumn outp outn 0 kf_capnet
+Cwvbp vbp vdd 30f
+Cwvbn vbn 0 30f
 
 * ADC SAMPLING CAPACITORS
 Cadcp outp 0 5p
@@ -24,21 +30,21 @@ Cadcn outn 0 5p
 
 .control
 set num_threads=1
-save vdd outp outn vdd#branch xdut.xchannel.sump xdut.xchannel.sumn
-+ xdut.xchannel.xcore.xota.xstage1.tail xdut.xchannel.xcore.xota.xcmfb.sap xdut.xchannel.xcore.xota.xcmfb.sbp
-+ xdut.xchannel.xcore.xota.xcmfb.san xdut.xchannel.xcore.xota.xcmfb.sbn
+save vdd outp outn vdd#branch sump sumn
++ xcore.xota.xstage1.tail xcore.xota.xcmfb.sap xcore.xota.xcmfb.sbp
++ xcore.xota.xcmfb.san xcore.xota.xcmfb.sbn
 tran 10u 2m 0 10u
 
 * averages over the last 0.5 ms
 let idd = -vdd#branch
 meas tran idd_avg avg idd from=1.5m to=2m
 meas tran vdd_avg avg v(vdd) from=1.5m to=2m
-meas tran tail_avg avg v(xdut.xchannel.xcore.xota.xstage1.tail) from=1.5m to=2m
+meas tran tail_avg avg v(xcore.xota.xstage1.tail) from=1.5m to=2m
 let ocm = (v(outp) + v(outn)) / 2
 meas tran ocm_avg avg ocm from=1.5m to=2m
-let scm = (v(xdut.xchannel.sump) + v(xdut.xchannel.sumn)) / 2
+let scm = (v(sump) + v(sumn)) / 2
 meas tran scm_avg avg scm from=1.5m to=2m
-let dda_top = max(max(v(xdut.xchannel.xcore.xota.xcmfb.sap), v(xdut.xchannel.xcore.xota.xcmfb.sbp)), max(v(xdut.xchannel.xcore.xota.xcmfb.san), v(xdut.xchannel.xcore.xota.xcmfb.sbn)))
+let dda_top = max(max(v(xcore.xota.xcmfb.sap), v(xcore.xota.xcmfb.sbp)), max(v(xcore.xota.xcmfb.san), v(xcore.xota.xcmfb.sbn)))
 meas tran dda_top_max max dda_top from=1.5m to=2m
 
 let idd_ua = idd_avg * 1e6

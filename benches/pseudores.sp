@@ -1,16 +1,17 @@
-kurvefront pseudores: resistance of one kf_pseudores and the drop its wells put on sum
+kurvefront pseudores: resistance of one kf_pseudores and the drop its well puts on sum
 
 .option gmin=1e-15
 .include ../cells/kf_pseudores.spice
 
 * RESISTANCE
-* Vacross sets V(sum) - V(fb) with fb at the 0.6 V output level
+* Vacross sets V(sum) - V(fb) with fb at the 0.6 V output level, so a negative value is
+* an output above sum
 Vfbr fbr 0 0.6
 Vacross sumr fbr 0
 Xres sumr fbr 0 kf_pseudores
 
 * SUMMING-NODE DROP
-* only capacitance holds sum, as in the channel, so any leakage into the string shows here
+* only capacitance holds sum, as in the channel, so any leakage into the element shows here
 Vfbd fbd 0 0.6
 Cin sumd 0 20p
 Xdrop sumd fbd 0 kf_pseudores
@@ -31,7 +32,7 @@ else
 end
 
 * SMALL SIGNAL AT 0 V
-* The wells' leakage splits between the two ends, so each figure takes the change
+* The well's leakage splits between the two ends, so each figure takes the change
 * of the sum current from its value at 0 V.
 dc Vacross -0.01 0.01 0.01
 let isum = -i(Vacross)
@@ -42,18 +43,25 @@ else
   echo "pseudores: no resistance at 0 V"
 end
 
-* LARGE SIGNAL AT +-0.3 V
-foreach end 0.3 -0.3
+* LARGE SIGNAL AT +-0.25 V
+* the chord from 0 V to a full output swing across the element, each polarity by its name
+foreach end 0.25 -0.25
   set last = $curplot
-  let step = $end / 30
+  let step = $end / 25
   dc Vacross 0 $end $&step
   strcmp same $curplot $last
   let isum = -i(Vacross)
-  let r_tohm = 1e-12 * $end / (isum[30] - isum[0])
-  if $same <> 0 & length(isum) = 31 & r_tohm > 0
-    echo "r_large_tohm = $&r_tohm"
+  let r_tohm = 1e-12 * $end / (isum[25] - isum[0])
+  if $same <> 0 & length(isum) = 26 & r_tohm > 0
+    set r_chord = "$&r_tohm"
   else
     echo "pseudores: no resistance at $end V"
+    quit 1
+  end
+  if $end > 0
+    echo "r_pos_tohm = $r_chord"
+  else
+    echo "r_neg_tohm = $r_chord"
   end
 end
 .endc

@@ -4,20 +4,31 @@
 * unit mirror geometry, so any L=4 W=8 device on vbp copies the branch current
 XP1 vgn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XP2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* W/L = 5 holds XN1 near weak inversion at 1 uA and keeps the drain capacitance
-* on vbp small, and L=4 keeps DIBL small
-XN1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* RATIOED PAIR
+* NMOS, because pfet_01v8 reaches an inversion coefficient of 0.1 only below
+* about 20 pA per square at ss_cold, tens of thousands of squares at 1 uA.
+* XN2a to XN2h sit in one p-well over deep n-well tied to vr, so each half of
+* the pair has its bulk on its own source and I*R = n*UT*ln(8).
+* XN1 has its source on vss and needs no isolation.
+* W/L = 250 holds the inversion coefficient near 0.06 at every corner, and
+* L = 0.5 keeps W, and with it the drain capacitance on vbp, small (see DECOUPLING)
+XN1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=125 nf=4 ad=18.12 as=27.19 pd=126.2 ps=189.2
 * eight copies of XN1 give N = 8
-XN2a vbp vgn vr vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2b vbp vgn vr vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2c vbp vgn vr vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2d vbp vgn vr vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2e vbp vgn vr vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2f vbp vgn vr vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2g vbp vgn vr vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2h vbp vgn vr vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 218 squares (about 71 kOhm) set 1 uA in the unit mirror at tt
-XR vr vss vss sky130_fd_pr__res_high_po w=1.41 l=307
+XN2a vbp vgn vr vr sky130_fd_pr__nfet_01v8 L=0.5 W=125 nf=4 ad=18.12 as=27.19 pd=126.2 ps=189.2
+XN2b vbp vgn vr vr sky130_fd_pr__nfet_01v8 L=0.5 W=125 nf=4 ad=18.12 as=27.19 pd=126.2 ps=189.2
+XN2c vbp vgn vr vr sky130_fd_pr__nfet_01v8 L=0.5 W=125 nf=4 ad=18.12 as=27.19 pd=126.2 ps=189.2
+XN2d vbp vgn vr vr sky130_fd_pr__nfet_01v8 L=0.5 W=125 nf=4 ad=18.12 as=27.19 pd=126.2 ps=189.2
+XN2e vbp vgn vr vr sky130_fd_pr__nfet_01v8 L=0.5 W=125 nf=4 ad=18.12 as=27.19 pd=126.2 ps=189.2
+XN2f vbp vgn vr vr sky130_fd_pr__nfet_01v8 L=0.5 W=125 nf=4 ad=18.12 as=27.19 pd=126.2 ps=189.2
+XN2g vbp vgn vr vr sky130_fd_pr__nfet_01v8 L=0.5 W=125 nf=4 ad=18.12 as=27.19 pd=126.2 ps=189.2
+XN2h vbp vgn vr vr sky130_fd_pr__nfet_01v8 L=0.5 W=125 nf=4 ad=18.12 as=27.19 pd=126.2 ps=189.2
+* The deep n-well is tied to vr too, which shorts its junction with the p-well.
+* Only the deep n-well to substrate junction (about 40 um x 45 um) loads vr.
+* Tied to vdd, the p-well junction would couple supply ripple into vr.
+XDNW vss vr sky130_fd_pr__model__parasitic__diode_ps2dn area=1800 perim=170
+* 252 squares (about 82 kOhm) set 1 uA at tt
+XR vr vss vss sky130_fd_pr__res_high_po w=1.41 l=356
 
 * VBN
 * 1.5 units
@@ -26,8 +37,8 @@ XP3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=12 nf=1 ad=3.48 as=3.48 pd=24.
 XN3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * DECOUPLING
-* 7.2 pF against about 0.2 pF from vbp to vss keeps the mirrors' gate-source
-* ripple below -32 dB of the vdd ripple at any frequency
+* 7.2 pF to vdd. The XN2 drains add about 0.4 pF from vbp to vr and vgn, so the
+* mirrors' gate-source ripple reaches about -25 dB of the vdd ripple above 1 MHz.
 XCP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 * 3.2 pF, vbn only sees what is left of the ripple on vbp
 XCN vbn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40

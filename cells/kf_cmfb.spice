@@ -24,9 +24,9 @@ Xsn cmfb sensen san san sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 
 Xrn vss vcm sbn sbn sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=21 ps=42
 
 * CMFB DIODE
-* The sense halves sum to 2 uA at balance. W = 16 um is four thirds of a cmfb load, so each
+* The sense halves sum to 2 uA at balance. W = 32 um is four thirds of a cmfb load, so each
 * load copies 1.5 uA there. The CM loop has only about 6 uS at the loads, so a 1 % error in
 * this ratio, or in the tail and vbn mirrors, moves the output CM by about 4 mV
-Xdio cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 L=20 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xdio cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 L=20 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 .ends kf_cmfb

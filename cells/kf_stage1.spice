@@ -35,9 +35,9 @@ Xsteern d1n vbn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=8 ad=23.2 as=
 * The fixed half is the vbn diode of kf_bias, 1.5 uA
 Xldp d1p vbn vss vss sky130_fd_pr__nfet_01v8 L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xldn d1n vbn vss vss sky130_fd_pr__nfet_01v8 L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* The cmfb half is four times wider so that cmfb sits near 0.6 V at 85 C, below the sources
-* of the CMFB pairs when an output swings down to 0.35 V; 3/4 of the CMFB diode, 1.5 uA
-Xlcp d1p cmfb vss vss sky130_fd_pr__nfet_01v8 L=20 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xlcn d1n cmfb vss vss sky130_fd_pr__nfet_01v8 L=20 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The cmfb half is eight times wider, so that cmfb sits well below the sources of the CMFB
+* pairs when an output swings down to 0.35 V at 85 C; 3/4 of the CMFB diode, 1.5 uA
+Xlcp d1p cmfb vss vss sky130_fd_pr__nfet_01v8 L=20 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xlcn d1n cmfb vss vss sky130_fd_pr__nfet_01v8 L=20 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 .ends kf_stage1

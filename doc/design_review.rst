@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work, by reading it against the specification. Each finding below is kept with its failing case, its severity, what was done, and the row or run that now covers it. Rows are those of ``signoff/kurvefront.toml``; each runs at tt, ss_cold and ff_hot unless the table says otherwise.
+The plan was reviewed twice before design work, by reading it against the specification, and the built channel and the plan's second round were reviewed again. Each finding below is kept with its failing case, its severity, what was done, and the row or run that now covers it. Rows are those of ``signoff/kurvefront.toml``; each runs at tt, ss_cold and ff_hot unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed twice before design work, by reading it against the specif
      - A 20 % CMFB share of the loads turns a 2 % tail error into 20 mV of output CM and eats the tail margin.
      - high
      - Half of each load is on cmfb. The CMFB diode width is set for the real current ratio (see the design notes).
-     - ``vocm``, ``vocm_mismatch`` (20 mismatch samples, 589 to 617 mV), ``tail_headroom``, ``pm_cm``.
+     - ``vocm``, ``vocm_mismatch`` (20 mismatch samples), ``tail_headroom``, ``pm_cm``.
    * - 4
      - 8 um NMOS loads make 4.1 uVrms of flicker noise against a 1.5 uV line.
      - medium
@@ -35,8 +35,8 @@ The plan was reviewed twice before design work, by reading it against the specif
    * - 5
      - gmin and junctions set the pseudo-resistor in ngspice, and .noise does not see it.
      - medium
-     - Eight minimum-diffusion elements, gmin 1e-15 in every deck (``[spice]`` options), a pseudores bench, and the noise estimate 2kT/(pi^2 R Cin^2). The element wells now sit on the output (case 8), which leaves R at 0.15 TOhm at ff_hot.
-     - ``pseudo_r`` (pseudores bench, open at ff_hot), ``noise``.
+     - gmin 1e-15 in every deck (``[spice]`` options), a pseudores bench, and the noise estimate 2kT/(pi^2 R Cin^2). The element's well sits on the output (case 8), which leaves R at 0.13 TOhm at ff_hot, so the high-pass corner and the noise are held by the capacitor unit instead (case 11).
+     - ``pseudo_r`` (pseudores bench, out of reach with four attempts), ``noise``.
    * - 6
      - With Cf doubled the model follows the patched circuit, so no model row fails.
      - medium
@@ -50,7 +50,7 @@ The plan was reviewed twice before design work, by reading it against the specif
    * - 8
      - Floating pseudo-resistor wells leak to the substrate through a string of TOhm, so the summing nodes fall far below 0.6 V when hot.
      - high
-     - The kit's n-well diode with the drawn well area is on the well, and the well is tied to the output, which supplies its leakage. The floating arrangement dropped 373 mV at ff_hot.
+     - The pseudo-resistor's well is tied to the output, which supplies its leakage. The floating arrangement dropped 373 mV at ff_hot.
      - Own row ``sum_cm`` (dc bench, 500 to 700 mV).
    * - 9
      - At +-0.25 V of output swing both DDA pairs are fully switched, so the CM loop loses its gain at the peaks.
@@ -61,6 +61,62 @@ The plan was reviewed twice before design work, by reading it against the specif
      - The noise row leaves out the pseudo-resistor noise, which dominates if R comes out low.
      - medium
      - ``vin_uvrms`` is the root sum of squares of the .noise result and the estimate, and both parts are printed.
-     - ``noise``, worst 5.56 uVrms at ff_hot.
+     - ``noise`` at every corner.
 
-Rows 1 to 6 come from the first review and 7 to 10 from the second. The figures quoted are from the full ``signoff run`` on the schematic of 2026-12-25.
+   * - 11
+     - The p+ diffusion on the summing node is a junction across Cf. At ff_hot the high-pass corner was 3.0 Hz, the pseudo-resistor noise 4.65 of 5.56 uVrms, and a +-0.25 V swing lost 0.40 dB at 200 Hz.
+     - high
+     - The capacitor unit grew from 14 um to 30 um square, so the corner and the noise fall with Cf and Cin (0.74 Hz and 2.9 uVrms at ff_hot). A lowtone bench measures a 5 Hz tone at full swing and at 2 mVpp.
+     - ``fhp_hz`` of the ac bench, ``noise``, own rows ``lowtone_gain`` and ``lowtone_thd`` (lowtone bench), ``pseudo_r`` (out of reach).
+   * - 12
+     - kf_pseudores held two elements with no comment, while the README, this table and the design notes described eight elements and a well diode.
+     - medium
+     - The cell is one diode-connected element with the reason for each size beside it, and every description was changed with it.
+     - ``lvs`` of kf_core, which matches the drawn element against the cell; the cells were read against the docs before commit.
+   * - 13
+     - kf_bias sat near an inversion coefficient of 0.2 with the pair's bulk on vss, so I·R was 1.32 UT ln 8 instead of n UT ln N.
+     - medium
+     - W/L 250 for the ratioed pair, the eight XN2 in a p-well over deep n-well on their sources.
+     - Own row ``bias_weak`` (bias bench, inversion coefficient at most 0.1), ``startup``; the bias bench prints I·R/(UT ln 8) beside n.
+   * - 14
+     - Nothing showed that Cc gives the aperiodic step that the pole-splitting rule was used for.
+     - medium
+     - A step bench drives a 4 mV differential step through the electrodes. The design notes give tau1, tau2 and abs(beta A) from the operating point (Q 0.16).
+     - Own row ``step_overshoot`` (at most 1 %) at every corner.
+   * - 15
+     - The recover row holds only the output CM, while the summing nodes are still high after 5 ms and the channel does not amplify.
+     - medium
+     - The row's text says so, the bench prints ``vsum_end_mv``, and the return time of the summing nodes is recorded. The larger unit makes it slower (listed).
+     - ``recover``, ``make recovery`` (doc/recovery.md), ``summing_node_recovery`` in signoff/pending.
+   * - 16
+     - The CM loop has about 6 uS at the loads, so the output CM under mismatch spans 589 to 617 mV against 580 to 620.
+     - medium
+     - Two attempts at more loop gain are recorded, not adopted. The cmfb loads and the CMFB diode were widened to W 24 um and 32 um, which keeps the CM at full swing within 598 to 607 mV on the extracted core.
+     - ``vocm_mismatch``, ``vocm_swing``, ``make mismatch`` (doc/mismatch.md, 5 of 200 samples out, listed).
+   * - 17
+     - Anti-series pseudo-resistors cannot hold the summing-node level in ngspice: a well fed through one forward junction against gmin sits 0.18 V low at ss_cold.
+     - high
+     - No anti-series or floating wells. The pseudo-resistor is one element in a well on the output.
+     - ``sum_cm`` at every corner on the extracted core, pseudores bench (``sum_drop_mv``).
+   * - 18
+     - Probes inside kf_core are left unrenamed on the extracted core when kf_core sits inside kf_channel, which would stop every dc row.
+     - high
+     - The dc bench wires the channel from its own kf_core instance. The probed nets are labelled in the drawn top cell.
+     - Every dc row at every corner on the extracted core.
+   * - 19
+     - The tail drawn in the input pair's n-well fails LVS or forward-biases its source.
+     - high
+     - The tail has its own n-well on vdd. The pair, the steering pair and the dummies share the well on the tail net.
+     - ``lvs`` of kf_core, ``supply_current``.
+   * - 20
+     - Magic does not extract a floating well's substrate diode, so such a diode in the schematic fails LVS.
+     - medium
+     - The drawn core has no floating well. Every n-well is on vdd, the tail net, a CMFB source or an output.
+     - ``lvs`` of kf_core, ``sum_cm`` on the extracted core.
+   * - 21
+     - Anti-series junctions would remove the forward path that returns the summing nodes after a CM step.
+     - medium
+     - The forward path is kept. The recover bench reports the summing-node level, and the return times are recorded.
+     - ``recover``, ``vsum_end_mv``, ``make recovery``.
+
+Rows 1 to 6 come from the first review of the plan, 7 to 10 from its second review, 11 to 16 from the review of the built channel, and 17 to 21 from the review of the plan's second round (pseudo-resistor and layout). The figures quoted are from the full ``signoff run`` of 2026-12-25 with the extracted core, and from the make targets named.

@@ -19,11 +19,11 @@ GAIN_DB = 20 * np.log10(50)
 
 # SYNTHETIC RECORDS
 
-def time_axis(stop=25e-3, seed=7):
+def time_axis(stop=25e-3, seed=7, shortest=2e-6, longest=18e-6):
     # Uneven steps like ngspice's, ending exactly on the stop time
-    steps = np.random.default_rng(seed).uniform(2e-6, 18e-6, int(stop / 2e-6))
+    steps = np.random.default_rng(seed).uniform(shortest, longest, int(stop / shortest))
     time = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < stop - 2e-6], stop)
+    return np.append(time[time < stop - shortest], stop)
 
 
 def write_wrdata(path, columns):
@@ -210,3 +210,266 @@ def test_missing_run_folder_variable():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# STEP RECORDS
+
+EDGE_S = 50e-6
+STEP_MV = 200.0
+
+
+def second_order(since, damping, natural_hz):
+    # Unit step response, zero before the edge
+    omega = 2 * np.pi * natural_hz
+    damped = omega * np.sqrt(1 - damping**2)
+    since = np.maximum(since, 0.0)
+    oscillation = np.cos(damped * since) + damping / np.sqrt(1 - damping**2) * np.sin(damped * since)
+    return 1 - np.exp(-damping * omega * since) * oscillation
+
+
+def first_order(since, time_constant):
+    return 1 - np.exp(-np.maximum(since, 0.0) / time_constant)
+
+
+def ringing(since):
+    return second_order(since, 0.6, 30e3)  # 9.48 % overshoot
+
+
+def single_pole(since):
+    return first_order(since, 6e-6)  # settles to 1 % in 27.63 us
+
+
+def sluggish(since):
+    return first_order(since, 30e-6)
+
+
+def step_record(
+    folder,
+    response=ringing,
+    output_sign=1.0,
+    input_sign=1.0,
+    edge_at=EDGE_S,
+    delay=0.0,
+    stop=400e-6,
+    longest=0.2e-6,
+    drop=None,
+):
+    time = time_axis(stop, seed=3, shortest=0.05e-6, longest=longest)
+
+    # 1 us input edge, its midpoint half a microsecond in
+    ramp = input_sign * 2e-3 * np.clip((time - edge_at) / 1e-6, 0.0, 1.0)
+    midpoint = edge_at + 0.5e-6
+
+    # Output offset before the edge, and the droop of a 2.7 Hz high-pass corner after it
+    since = time - midpoint - delay
+    droop = np.exp(-np.maximum(since, 0.0) / 60e-3)
+    differential = -35e-3 + output_sign * STEP_MV * 1e-3 * response(since) * droop
+
+    columns = {
+        "time": time,
+        "v(sigp)": 0.3 + ramp,
+        "v(sign)": -ramp,
+        "v(outp)": 0.6 + differential / 2,
+        "v(outn)": 0.6 - differential / 2,
+    }
+    columns.pop(drop, None)
+    return write_wrdata(folder / "step.dat", columns)
+
+
+def reference_settle_us(response, band=0.01):
+    since = np.arange(0.0, 100e-6, 1e-9)
+    outside = np.flatnonzero(abs(response(since) - 1) > band)
+    return since[outside[-1]] * 1e6
+
+
+def test_second_order_step(tmp_path):
+    step_record(tmp_path)
+    overshoot, settle, step = dict(measure.measure_step(tmp_path)).values()
+    assert overshoot == pytest.approx(100 * np.exp(-np.pi * 0.6 / 0.8), abs=0.05)
+    assert settle == pytest.approx(reference_settle_us(ringing), abs=0.2)
+    assert step == pytest.approx(STEP_MV, rel=1e-3)
+
+
+def test_first_order_step_has_no_overshoot_despite_droop(tmp_path):
+    step_record(tmp_path, response=single_pole)
+    overshoot, settle, step = dict(measure.measure_step(tmp_path)).values()
+    assert overshoot == pytest.approx(0.0, abs=0.02)
+    assert settle == pytest.approx(6 * np.log(100), abs=0.2)
+    assert step == pytest.approx(STEP_MV, rel=1e-3)
+
+
+@pytest.mark.parametrize("input_sign, output_sign", [(1.0, -1.0), (-1.0, -1.0), (-1.0, 1.0)])
+def test_step_polarity(tmp_path, input_sign, output_sign):
+    step_record(tmp_path, input_sign=input_sign, output_sign=output_sign)
+    overshoot, settle, step = dict(measure.measure_step(tmp_path)).values()
+    assert overshoot == pytest.approx(100 * np.exp(-np.pi * 0.6 / 0.8), abs=0.05)
+    assert settle == pytest.approx(reference_settle_us(ringing), abs=0.2)
+    assert step == pytest.approx(output_sign * STEP_MV, rel=1e-3)
+
+
+@pytest.mark.parametrize("edge_at, delay", [(50e-6, 5e-6), (80e-6, 0.0), (80e-6, 5e-6)])
+def test_settling_counts_from_the_input_edge(tmp_path, edge_at, delay):
+    step_record(tmp_path, response=single_pole, edge_at=edge_at, delay=delay)
+    settle = dict(measure.measure_step(tmp_path))["settle_us"]
+    assert settle == pytest.approx(6 * np.log(100) + delay * 1e6, abs=0.2)
+
+
+def test_step_command_line(tmp_path):
+    step_record(tmp_path)
+    result = figures("step", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split(" = ") for line in result.stdout.splitlines()]
+    assert [name for name, _ in lines] == ["overshoot_pct", "settle_us", "step_mv"]
+    assert float(lines[0][1]) == pytest.approx(9.48, abs=0.05)
+    assert float(lines[2][1]) == pytest.approx(STEP_MV, rel=1e-3)
+
+
+def test_step_takes_no_settle_option(tmp_path):
+    step_record(tmp_path)
+    result = figures("step", tmp_path, "--settle-ms", "1")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "takes no --settle-ms" in result.stderr
+
+
+def header_only(path, names):
+    path.write_text("".join(f" {name:<15}" for name in names) + "\n")
+
+
+STEP_COLUMNS = ["time", "v(sigp)", "v(sign)", "v(outp)", "v(outn)"]
+
+BROKEN_STEP = {
+    "missing file": (lambda folder: None, "cannot read"),
+    "missing column": (lambda folder: step_record(folder, drop="v(sigp)"), "no column v(sigp)"),
+    "empty file": (lambda folder: (folder / "step.dat").write_text(""), "is empty"),
+    "garbled number": (lambda folder: garble(step_record(folder)), "line 101: unreadable"),
+    "header only": (lambda folder: header_only(folder / "step.dat", STEP_COLUMNS), "no data"),
+    "short record": (lambda folder: step_record(folder, stop=300e-6), "too short"),
+    "no idle before the edge": (lambda folder: step_record(folder, edge_at=10e-6), "too short"),
+    "no input step": (lambda folder: step_record(folder, input_sign=0.0), "no step in v(sigp) - v(sign)"),
+    "no output step": (lambda folder: step_record(folder, output_sign=0.0), "no step in v(outp) - v(outn)"),
+    "coarse steps": (lambda folder: step_record(folder, longest=0.6e-6), "time step"),
+    "slow response": (lambda folder: step_record(folder, response=sluggish), "still outside"),
+}
+
+
+@pytest.mark.parametrize("case", BROKEN_STEP)
+def test_broken_step_record_fails(tmp_path, case):
+    make, message = BROKEN_STEP[case]
+    make(tmp_path)
+    with pytest.raises(measure.MeasureError, match=re.escape(message)):
+        measure.measure_step(tmp_path)
+    result = figures("step", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+# LOW-TONE RECORDS
+
+LOW_SETTLE_S = 40.0
+
+
+def lowtone_record(folder, gain_full_db=33.5, gain_small_db=34.0, harmonics=None, stop=40.4, longest=180e-6, drop=None):
+    # Like the deck, the record holds only the end of the run
+    time = 39.9 + time_axis(stop - 39.9, seed=11, shortest=20e-6, longest=longest)
+    phase = 2 * np.pi * 5 * time + 0.7
+    early = time < LOW_SETTLE_S - 1e-3  # one time step clear of the window
+    if harmonics is None:
+        harmonics = {2: 0.006, 3: 0.008, 11: 0.03}
+
+    columns = {"time": time}
+    for channel, amplitude, gain_db in [("full", 10e-3, gain_full_db), ("small", 1e-3, gain_small_db)]:
+        tone_in = amplitude * np.sin(phase)
+        peak = amplitude * 10 ** (gain_db / 20)
+        tone_out = peak * np.sin(phase + 0.2)
+        if channel == "full":
+            for order, share in harmonics.items():
+                tone_out = tone_out + share * peak * np.sin(order * (phase + 0.2) + order)
+
+        # Wrong gain and a decaying offset before settling, to catch a window taken from the start
+        tone_out = np.where(early, 0.5 * tone_out + 0.05 * np.exp(-(time - 39.9) / 0.25), tone_out)
+        differential_out = 12e-3 + tone_out
+        columns[f"v(inp_{channel})"] = 0.3 + tone_in / 2
+        columns[f"v(inn_{channel})"] = -tone_in / 2
+        columns[f"v(outp_{channel})"] = 0.6 + differential_out / 2
+        columns[f"v(outn_{channel})"] = 0.6 - differential_out / 2
+
+    columns.pop(drop, None)
+    return write_wrdata(folder / "lowtone.dat", columns)
+
+
+@pytest.mark.parametrize("gain_full_db, gain_small_db", [(33.5, 34.0), (34.0, 33.5)])
+def test_lowtone_gain_difference_in_either_order(tmp_path, gain_full_db, gain_small_db):
+    lowtone_record(tmp_path, gain_full_db, gain_small_db)
+    result = dict(measure.measure_lowtone(tmp_path, LOW_SETTLE_S))
+    assert result["gain_small_db"] == pytest.approx(gain_small_db, abs=0.005)
+    assert result["gain_full_db"] == pytest.approx(gain_full_db, abs=0.005)
+    assert result["gain_delta_db"] == pytest.approx(gain_full_db - gain_small_db, abs=0.005)
+
+
+def test_thd_counts_harmonics_two_to_ten(tmp_path):
+    # 0.6 % and 0.8 % make 1 %, and the 11th harmonic is out of the sum
+    lowtone_record(tmp_path)
+    assert dict(measure.measure_lowtone(tmp_path, LOW_SETTLE_S))["thd_pct"] == pytest.approx(1.0, abs=0.005)
+
+
+def test_thd_of_clean_tone(tmp_path):
+    lowtone_record(tmp_path, harmonics={})
+    assert dict(measure.measure_lowtone(tmp_path, LOW_SETTLE_S))["thd_pct"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_thd_of_tenth_harmonic(tmp_path):
+    lowtone_record(tmp_path, harmonics={10: 0.02})
+    assert dict(measure.measure_lowtone(tmp_path, LOW_SETTLE_S))["thd_pct"] == pytest.approx(2.0, abs=0.005)
+
+
+def test_lowtone_command_line(tmp_path):
+    lowtone_record(tmp_path)
+    result = figures("lowtone", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split(" = ") for line in result.stdout.splitlines()]
+    assert [name for name, _ in lines] == ["gain_small_db", "gain_full_db", "gain_delta_db", "thd_pct"]
+    assert [float(value) for _, value in lines] == pytest.approx([34.0, 33.5, -0.5, 1.0], abs=0.005)
+
+
+def test_lowtone_settle_option_moves_the_window(tmp_path):
+    lowtone_record(tmp_path)
+    result = figures("lowtone", tmp_path, "--settle-ms", "40100")
+    assert result.returncode != 0
+    assert "too short" in result.stderr
+
+
+LOWTONE_COLUMNS = ["time"] + [
+    f"v({node}_{channel})" for channel in ["full", "small"] for node in ["inp", "inn", "outp", "outn"]
+]
+
+BROKEN_LOWTONE = {
+    "missing file": (lambda folder: None, "cannot read"),
+    "missing column": (lambda folder: lowtone_record(folder, drop="v(outn_small)"), "no column v(outn_small)"),
+    "empty file": (lambda folder: (folder / "lowtone.dat").write_text(""), "is empty"),
+    "garbled number": (lambda folder: garble(lowtone_record(folder)), "line 101: unreadable"),
+    "header only": (lambda folder: header_only(folder / "lowtone.dat", LOWTONE_COLUMNS), "no data"),
+    "short record": (lambda folder: lowtone_record(folder, stop=40.3), "too short"),
+    "coarse steps": (lambda folder: lowtone_record(folder, longest=300e-6), "time step"),
+    "no small tone": (
+        lambda folder: lowtone_record(folder, gain_small_db=-np.inf),
+        "no 5 Hz tone in v(outp_small) - v(outn_small)",
+    ),
+    "no full tone": (
+        lambda folder: lowtone_record(folder, gain_full_db=-np.inf, harmonics={}),
+        "no 5 Hz tone in v(outp_full) - v(outn_full)",
+    ),
+}
+
+
+@pytest.mark.parametrize("case", BROKEN_LOWTONE)
+def test_broken_lowtone_record_fails(tmp_path, case):
+    make, message = BROKEN_LOWTONE[case]
+    make(tmp_path)
+    with pytest.raises(measure.MeasureError, match=re.escape(message)):
+        measure.measure_lowtone(tmp_path, LOW_SETTLE_S)
+    result = figures("lowtone", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr

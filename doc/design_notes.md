@@ -31,9 +31,82 @@ Each entry is a design failure met while building the channel, with its cause an
 - Seen: with ten series elements, each in its own floating n-well tied to its sum-side terminal (the plan's arrangement), the pseudores bench put sum 373 mV below fb at ff_hot. In the whole channel the summing nodes sat at 190 mV at tt, 0.2 mV at ss_cold and 229 mV at ff_hot, and the gain fell to 25 to 32 dB.
 - Cause: every floating well leaks to the substrate (80 fA for a minimum well at 85 C, from the kit's n-well diode with its drawn area), and that current has to cross the string from fb. The drop grows with the square of the element count. At tt and cold the real leakage is tiny, but ngspice puts gmin (1e-15 S) across each well diode, and the string is then hundreds of TOhm, so the simulated drop is even larger. Lower gmin does not converge.
 - Second attempt: elements on a replica gate bias (lvt, gate held a PTAT offset below a replica at the 0.6 V level). The string came out at 0.3 to 6 GOhm and fell by another factor of 50 with 0.3 V across, so it was dropped.
-- Fix (third arrangement): all eight elements sit in one n-well tied to fb, with their gates on fb. The output supplies the well leakage, so sum stays within 3 mV of the output level at every corner (sum_cm row, 600 to 603 mV). The price is that one p+ diffusion on sum sets R: 0.15 TOhm at ff_hot against the planned 1.15 TOhm, a high-pass corner near 3 Hz there, and a 0.4 dB loss of a +-0.25 V swing at 200 Hz when hot, from forward conduction of that diffusion on negative peaks. The pseudo_r row stays open.
+- Third arrangement: the elements sit in one n-well tied to fb, with their gates on fb. The output supplies the well leakage, so sum stays within 3 mV of the output level at every corner (sum_cm row, 600 to 603 mV). The price is that one p+ diffusion on sum sets R: 0.15 TOhm at ff_hot against the planned 1.15 TOhm, a high-pass corner near 3 Hz there, and a 0.4 dB loss of a +-0.25 V swing at 200 Hz when hot, from forward conduction of that diffusion on negative peaks. The pseudo_r row stays open, and the fourth attempt (below) moved the high-pass corner and the noise with the capacitor unit instead.
 
 ## ngspice's noise analysis with the pseudo-resistors
 
 - Seen: the noise bench reported 14 mVrms, almost all of it from common-mode sources (the input tail, the bias mirrors) reaching the differential output. A forward .ac with a current injected at the tail gives 4e-17 V per pA at the output, so the adjoint solve, not the circuit, is wrong. It happens with any off MOS device between a summing node and an output at gmin 1e-14 and lower, and with the probe instances' floating inner nodes anywhere in the deck. A diode or a plain resistor in the same place is fine.
-- Fix: the noise bench wires the channel from its blocks and puts a noiseless resistor in place of each pseudo-resistor, set to the small-signal R of two real instances at that corner. The probe instances are forward-biased hard after their operating point, so that their inner nodes are well conditioned during the sweep. The pseudo-resistor share is the estimate 2kT/(pi^2 R Cin^2), root-sum-squared into vin_uvrms.
+- Fix: the noise bench wires the channel from its blocks and puts a noiseless resistor in place of each pseudo-resistor, set to the small-signal R of two real instances at that corner. The probe instances are forward-biased hard after their operating point, so that they are well conditioned during the sweep. The pseudo-resistor share is the estimate 2kT/(pi^2 R Cin^2), root-sum-squared into vin_uvrms.
+
+## The pseudo-resistor cell disagreed with its descriptions
+
+- Seen: kf_pseudores held two pfet_01v8 elements in one n-well on fb, with no comment and no well diode, while the README, the review table and these notes spoke of eight elements and the kit's n-well diode.
+- Cause: the cell was changed after those descriptions were written, and they were not changed with it.
+- Fix: the cell is now one diode-connected element, because the second element changed R by 0.1 % at tt and at ff_hot (pseudores bench, `signoff sim signoff/kurvefront.toml pseudores --corner tt` and `--corner ff_hot`: 56.66 against 56.61 TOhm, 0.1491 against 0.1490 TOhm). Each size and connection has its reason beside the device, and the README, the review table and these notes describe that one element.
+- The sum-side diffusion was given as a 0.29 um strip (ad = 0.1218 um^2), which cannot be drawn with a contact. At the drawn 0.36 um strip with its full perimeter, R at ff_hot is 0.131 TOhm instead of 0.149 (same bench and corner).
+
+## Fourth pseudo-resistor attempt: a larger capacitor unit
+
+- Seen: R at 0 V stays at 0.13 to 0.15 TOhm at ff_hot whatever the arrangement, because any p+ diffusion on a summing node is a junction whose zero-bias conductance lies across Cf. With the 0.4 pF unit the high-pass corner was 3.0 Hz at ff_hot and the pseudo-resistor noise 4.65 of the 5.56 uVrms there.
+- Cause: reaching the planned 1.15 TOhm needs about eight such junctions in series, so floating wells, and a floating well must be fed against its substrate leakage through a forward junction. In ngspice gmin alone costs about 0.18 V per well at ss_cold, and Magic does not extract the well diode that the schematic would need.
+- Fix: the gain is a count of units, so the unit grew from 14 um to 30 um square (0.4 pF to 1.82 pF at tt). The high-pass corner falls as 1/Cf and the pseudo-resistor noise as 1/Cin, and R is left as the one junction gives it. We swept the unit at ff_hot with the ac bench: 2.99 Hz at 14 um, 0.99 Hz at 24.4 um, 0.75 Hz at 28 um. With the drawn diffusion, 28 um gave 0.85 Hz, so we took 30 um, which gives 0.74 Hz. The noise at ff_hot was then 2.84 uVrms, of which the estimate is 1.08 (2.73 uVrms in the final full run). Each unit now has its top plate on the summing node, and the 650 fF wire estimate on each electrode stands for the bottom plates.
+- Cost: 102 units of 900 um^2, about 0.1 mm^2 of MIM outside the core, and 91 pF on each electrode instead of 20 pF. Recovery of the summing nodes is slower by the same factor (next note). The pseudo_r row stays open with its four attempts listed in the row.
+
+## Recovery of the summing nodes is slower with the larger unit
+
+- Seen: in the recover case the summing nodes discharge through the forward junction of the pseudo-resistor. Their level after 5 ms rose from 891 to 919 mV at tt, from 1142 to 1186 mV at ss_cold and from 571 to 642 mV at ff_hot (recover bench, `signoff sim signoff/kurvefront.toml recover --corner X`, before and after the unit change).
+- Cause: the junction's current at a given forward voltage is unchanged, and it now has to discharge 4.5 times the capacitance. The recovery time and the high-pass time constant are both set by R·C, so a lower corner brings a longer recovery with this element.
+- Not fixed: only a fast-settle path (a switch across Cf at power-up) breaks that tie, and it comes after the specification stands. The recover row still holds the output CM (603 to 605 mV at every corner), and `make recovery` records the times (see the README).
+
+## Output CM under mismatch and the CM loop gain
+
+- Seen: the 20 mismatch samples of the reject bench put the output CM at 589 to 617 mV (vocm_mismatch, 580 to 620 mV), and after the bias change at 618.1 mV at worst.
+- First attempt: doubling the DDA half tails to 2 uA with 125 kOhm between the sources, and doubling the CMFB diode to keep the copy ratio, left the spread unchanged (589.96 to 617.84 mV). It could not have helped. The loop gain at the loads is the DDA's Gm/I times the CMFB half's current, and the wider diode halved the copy ratio that the larger Gm had gained.
+- Second attempt: three quarters of each load on cmfb (W 18 um) and a quarter on vbn (W 1.5 um), with the diode unchanged, which raises the loop gain at the loads 1.5 times. The spread narrowed to 587.2 to 607.8 mV. The idle CM moved to 595 mV at tt, though, and the swing bench read 578.3 mV at ff_hot (vocm_swing, at least 580), with pm_cm down to 65 deg. These runs used `signoff sim --schematic` on a copy of the tree.
+- Not adopted: the load split stays at half and half. Recentring the second attempt needs a new diode ratio and more swing margin in the DDA, and the drawn core was already being laid out around the present loads.
+
+## Pole splitting with the chosen Cc
+
+The second stage was sized for an aperiodic closed-loop step by the rule of the Lectures 10 and 11 notes, section "Implementation 2 (frequency compensation)": tau2 < tau1/(4 |beta A|). From the operating point of the channel at tt with the final cells (gm, gds and capacitances of the stage-1 and stage-2 devices, printed by a device-probe deck run with `signoff sim --schematic`, and worked out with the formulas in the table):
+
+| quantity | value |
+|---|---|
+| gm1 (one side of the pair) | 52.8 uS |
+| rout1, A1 | 2.52 MOhm, 133 |
+| gm2, rout2, A2 | 64.9 uS, 2.28 MOhm, 148 |
+| beta = Cf/(Cin + Cf + Cp) | 1/53.3 (Cp 4.3 pF) |
+| Cc | 4 pF |
+| tau1 = A2 rout1 Cc | 1.49 ms |
+| tau2 = (C1 + CL + C1 CL/Cc)/gm2 | 109 ns (CL 6.8 pF, C1 97 fF) |
+| abs(beta A) | 368 (51.3 dB) |
+| tau1/(4 abs(beta A)) | 1011 ns, 9.3 times tau2 |
+| Q | 0.16 |
+
+The smallest Cc that meets the rule is 4 beta gm1 CL/gm2 = 0.42 pF. The chosen 4 pF leaves the closed-loop bandwidth at 29 to 53 kHz, far above the 2 kHz limit, and buys a step with no overshoot at every corner (step bench).
+
+## Bias reference off its design equation
+
+- Seen: the first kf_bias gave I·R = 1.32·UT·ln 8, with XN1 at an inversion coefficient near 0.2 and I/(gm·UT) = 1.74, and the current moved by -24 % and +35 % over the corners.
+- Cause: XN1 (W/L 5) sat in moderate inversion, and the XN2 bulks were on vss rather than on their sources, so I·R followed neither UT·ln N nor n·UT·ln N.
+- Fix: XN1 and the eight XN2 are L = 0.5 um, W = 125 um (W/L 250), and the XN2 sit in a p-well over deep n-well tied to vr, so that each half of the pair has its bulk on its own source. The pair stays NMOS, because pfet_01v8 reaches an inversion coefficient of 0.1 only below about 20 pA per square at ss_cold, tens of thousands of squares at 1 uA.
+- Check: the bias bench (`signoff sim signoff/kurvefront.toml bias --corner X`) prints I·R/(UT·ln 8) beside n from the device, I/(gm·UT) of XN1, and n_weak from a replica of the same geometry at 10 nA.
+
+| corner | i_ref_ua | I·R/(UT ln 8) | n of XN1 | n_weak | inversion coefficient |
+|---|---|---|---|---|---|
+| tt | 1.000 | 1.530 | 1.535 | 1.452 | 0.060 |
+| ss_cold | 0.735 | 1.474 | 1.541 | 1.454 | 0.064 |
+| ff_hot | 1.388 | 1.580 | 1.537 | 1.453 | 0.062 |
+
+- I·R now follows n, within 5 % of n_weak plus a supply term of about 2 % over 1.62 to 1.98 V from the drain voltages of the pair. The current still moves by -26.5 % and +38.7 %. That is the design equation itself, because UT moves by -15.7 % and +19.3 % and res_high_po by +10.6 % and -11.2 %. The larger XN2 drains put about 0.4 pF between vbp and vr, so supply_1mhz fell from 69.6 to 64.7 dB and psrr from 97.4 to 92.8 dB, both far inside their limits.
+
+## Output CM dipped at full swing on the extracted core
+
+- Seen: the first full `signoff run signoff/kurvefront.toml` with the extracted core read vocm_swing at 578.8 mV at ff_hot (at least 580), against 584.9 mV on the schematic (`signoff sim signoff/kurvefront.toml swing --corner ff_hot --schematic`).
+- Cause: at 85 C an output at 0.35 V puts the source of its CMFB sense device only a little above cmfb, so that device nears the edge of saturation. The drawn diode and cmfb loads are stacks of narrow W = 2 um units, whose narrow-width threshold most likely lifted cmfb further, since the schematic has one wide device each.
+- Fix: the cmfb loads and the CMFB diode doubled in width to W 24 um and 32 um (units of W = 4 um in the layout), which keeps their 3/4 ratio and lowers cmfb. The swing bench now reads 597.7 to 606.6 mV over the three corners on the extracted core, pm_cm is at least 70.8 deg, and the 20-sample vocm_mismatch spread narrowed to 592 to 615 mV, because the wider loads match better. The taller stacks needed a p-tap across each one halfway up, so that no n-diffusion is more than 15 um from a tap (Magic's LU.2).
+
+## Low-frequency tone needs a long settling time
+
+- Seen: a 5 Hz tone at +-0.25 V per output read 7.3 % THD and a gain 1.14 dB low at ff_hot after 1.2 s, while the small-signal high-pass time constant there is about 0.2 s.
+- Cause: on the negative output peaks the pseudo-resistor's junction conducts, and the rectified current moves the summing nodes and the output DC until forward and reverse conduction balance. That settles with a time constant near 8 s when hot, set by the reverse conduction.
+- Fix: the lowtone bench settles for 40 s before its 0.4 s window. THD is then 0.81 % at ff_hot and 0.13 % at tt, and the full-swing gain is within 0.042 dB of the small-signal gain at every corner (lowtone bench, full run). At tt THD was still falling at 40 s, so that figure errs high.
