@@ -8,12 +8,14 @@ Vref vref 0 0.6
 Rref vref vcm 10k
 
 * BIAS
-* Kit diodes at kf_bias's nominal branch currents, with its decoupling, so that the core
-* can be judged on its own extracted netlist. The channel benches use kf_bias itself
-Ibp vbp 0 1u
+* Kit diodes at kf_bias's branch currents, with its decoupling, so that the core can be
+* judged on its own extracted netlist. The configuration sets ibp and ibn to what the bias
+* bench prints at each corner; the channel benches use kf_bias itself
+.param ibp=1u ibn=1.5u
+Ibp vbp 0 {ibp}
 XPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-Ibn vdd vbn 1.5u
+Ibn vdd vbn {ibn}
 XNB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCN vbn 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 

@@ -110,7 +110,7 @@ Outside CI:
 
 ## Layout
 
-`layout/kf_core.py` draws kf_core with klayout.db from the kit's layers into `build/gds/kf_core.gds`, and `signoff run signoff/kf_core.toml` checks it: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, 25,902 um2 against 40,000, and the planted fault (one input-pair instance wired to the other side's drain) refused by LVS. The input pair is two rows, ABBABAAB over BAABABBA, with a dummy at each end of each row, in one n-well on the tail net with the steering pair. The tail has its own n-well on vdd. The halves are mirrored about a vertical axis, the loads and the CMFB diode are stacks of one W = 4 um unit, and each CMFB pair has its 250 kOhm resistor beside it. Every port and the probed inner nets (the stage-1 tail and the CMFB half-tail sources) are labelled on metal in the top cell. The core on its own, biased by the bench at kf_bias's nominal currents, is held by the core bench in `signoff/kf_core.toml`.
+`layout/kf_core.py` draws kf_core with klayout.db from the kit's layers into `build/gds/kf_core.gds`, and `signoff run signoff/kf_core.toml` checks it: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, 25,902 um2 against 40,000, and the planted fault (one input-pair instance wired to the other side's drain) refused by LVS. The input pair is two rows, ABBABAAB over BAABABBA, with a dummy at each end of each row, in one n-well on the tail net with the steering pair. The tail has its own n-well on vdd. The halves are mirrored about a vertical axis, the loads and the CMFB diode are stacks of one W = 4 um unit, and each CMFB pair has its 250 kOhm resistor beside it. Every port and the probed inner nets (the stage-1 tail and the CMFB half-tail sources) are labelled on metal in the top cell. The core on its own, biased by the bench at kf_bias's branch currents of each corner, is held by the core bench in `signoff/kf_core.toml`: output CM 609 to 612 mV and tail source-drain voltage at least 444 mV on the extracted netlist.
 
 ![kf_core layout](doc/kf_core_layout.png)
 
