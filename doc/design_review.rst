@@ -91,7 +91,7 @@ The plan was reviewed twice before design work, by reading it against the specif
    * - 16
      - The CM loop has about 6 uS at the loads, so the output CM under mismatch spans 589 to 617 mV against 580 to 620.
      - medium
-     - Two attempts at more loop gain are recorded, not adopted. The cmfb loads and the CMFB diode were widened to W 24 um and 32 um, which keeps the CM at full swing within 598 to 607 mV on the extracted core.
+     - Four attempts at more loop gain or DDA area are recorded, and none narrowed the spread, so none was adopted. The cmfb loads and the CMFB diode were widened to W 24 um and 32 um, which keeps the CM at full swing within 598 to 607 mV on the extracted core.
      - ``vocm_mismatch``, ``vocm_swing``, ``make mismatch`` (doc/mismatch.md, 5 of 200 samples out, listed).
    * - 17
      - Anti-series pseudo-resistors cannot hold the summing-node level in ngspice: a well fed through one forward junction against gmin sits 0.18 V low at ss_cold.

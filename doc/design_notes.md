@@ -24,7 +24,7 @@ Each entry is a design failure met while building the channel, with its cause an
 
 - Seen: 615 mV at all three corners.
 - Cause: the CM loop gain seen at the loads is only about I/V (1.5 uA over the 0.25 V linear range, 6 uS), so every percent of ratio error between the tail, the fixed loads and the CMFB diode moves the output CM by about 4 mV. The tail runs about 3 % under its mirror ratio at its lower source-drain voltage, and the vbn unit about 3 % under 1.5 uA.
-- Fix: the CMFB diode width sets the copy ratio and was chosen for the ratio the currents really have (W = 16 um with the final kf_bias). The output CM is 600 to 603 mV at the three corners. The error is systematic, so it tracks across corners. Under mismatch it is not: the reject bench's 20 samples at tt give 589 to 617 mV (sigma 6.8 mV), inside the vocm_mismatch row but with little margin. More CM loop gain, not a different trim, is the cure.
+- Fix: the CMFB diode width sets the copy ratio and was chosen for the ratio the currents really have (W = 16 um then, and 32 um since the widening in "Output CM dipped at full swing on the extracted core"). The output CM is 600 to 603 mV at the three corners. The error is systematic, so it tracks across corners. Under mismatch it is not: the reject bench's 20 samples at tt give 589 to 617 mV (sigma 6.8 mV), inside the vocm_mismatch row but with little margin. More CM loop gain was taken to be the cure, but the attempts in "Output CM under mismatch and the CM loop gain" show that the spread hardly follows it.
 
 ## Summing nodes pulled down by the pseudo-resistor wells
 
@@ -64,6 +64,8 @@ Each entry is a design failure met while building the channel, with its cause an
 - First attempt: doubling the DDA half tails to 2 uA with 125 kOhm between the sources, and doubling the CMFB diode to keep the copy ratio, left the spread unchanged (589.96 to 617.84 mV). It could not have helped. The loop gain at the loads is the DDA's Gm/I times the CMFB half's current, and the wider diode halved the copy ratio that the larger Gm had gained.
 - Second attempt: three quarters of each load on cmfb (W 18 um) and a quarter on vbn (W 1.5 um), with the diode unchanged, which raises the loop gain at the loads 1.5 times. The spread narrowed to 587.2 to 607.8 mV. The idle CM moved to 595 mV at tt, though, and the swing bench read 578.3 mV at ff_hot (vocm_swing, at least 580), with pm_cm down to 65 deg. These runs used `signoff sim --schematic` on a copy of the tree.
 - Not adopted: the load split stays at half and half. Recentring the second attempt needs a new diode ratio and more swing margin in the DDA, and the drawn core was already being laid out around the present loads.
+- Third and fourth attempts, after the cmfb loads and the diode were widened (below): the degeneration resistor at 180 kOhm and at 125 kOhm, which raises the DDA's Gm about 1.3 and 1.6 times, gave 591 to 615 mV and 591 to 612 mV over the 20 samples (`signoff sim signoff/kurvefront.toml reject --schematic --corner tt` on a copy of the tree), and pm_cm fell to 61.7 deg at ff_hot with 125 kOhm. The DDA pairs at four times their area (W 40 um, L 4 um) gave 592 to 622 mV.
+- Where this leaves it: the spread hardly follows the loop gain or the DDA pairs' area, so the dominant term is neither the DDA offset nor a current error divided by the loop gain, as we had assumed. The cause is not identified yet. The next step is a run that draws mismatch in one block at a time. The 200-sample figure stays listed in signoff/pending.
 
 ## Pole splitting with the chosen Cc
 

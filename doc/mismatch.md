@@ -13,4 +13,4 @@ The reject bench runs 20 fixed-seed mismatch samples in CI. Outside CI, `make mi
 The worst PSRR, supply attenuation and CMRR are the lowest samples. The worst output common mode is the one farthest from 600 mV, and the worst offset is the one of largest magnitude.
 
 - Every sample meets psrr (at least 60 dB), supply_1mhz (at least 40 dB) and the stretch row cmrr (at least 55 dB).
-- Five samples of 200 put the output common mode above 620 mV, the top of the project's vocm_mismatch range, so `make mismatch` ends with an error. The 20 samples that CI runs lie between 592 and 615 mV. This item stays in signoff/pending. The design notes record two attempts at more CM loop gain, which is the cure.
+- Five samples of 200 put the output common mode above 620 mV, the top of the project's vocm_mismatch range, so `make mismatch` ends with an error. The 20 samples that CI runs lie between 592 and 615 mV. This item stays in signoff/pending. The design notes record four attempts at more CM loop gain and DDA area, none of which narrowed the spread, so its cause is still to be found.
