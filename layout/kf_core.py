@@ -217,6 +217,16 @@ def res(x, y, w, length, segments=1, gap=0.6):
     return heads
 
 
+def in_series(heads, reverse, first_end):
+    """Joins resistor segments end to end on met1, alternating between their bottom (0) and
+    top (1) heads, and returns the segments in the order of the chain."""
+    chain = heads[::-1] if reverse else list(heads)
+    for i, (a, b) in enumerate(zip(chain, chain[1:])):
+        end = first_end if i % 2 == 0 else 1 - first_end
+        box("met1", min(a[end][0], b[end][0]), a[end][1], max(a[end][2], b[end][2]), a[end][3])
+    return chain
+
+
 def mim(x, y, size=44.6, strips=(2.0, 22.0, 42.0)):
     """cap_mim_m3_1 with its met3 bottom plate. The top plate is reached by
     via3 rows under a few met4 strips rather than a full met4 sheet, because
@@ -539,16 +549,12 @@ def draw():
 
         # NULLING RESISTOR, FIVE SEGMENTS OF 22 UM
         rz = res(side_x(s, 50.55, 60.0), 5.0, 1.41, 22.0, segments=5)
-        order_rz = list(range(5)) if p else list(range(4, -1, -1))
-        for i in range(4):
-            a, b = rz[order_rz[i]], rz[order_rz[i + 1]]
-            end = 0 if i % 2 == 0 else 1
-            box("met1", min(a[end][0], b[end][0]), a[end][1], max(a[end][2], b[end][2]), a[end][3])
-        zx, zy = centre(rz[order_rz[0]][1])
+        rz = in_series(rz, reverse=not p, first_end=0)
+        zx, zy = centre(rz[0][1])
         mim_y = y_out + 3.0
         via12(zx, zy)
         vwire("met3", zx, zy, mim_y, 0.5)
-        dx, dy = centre(rz[order_rz[-1]][0])
+        dx, dy = centre(rz[-1][0])
         via1(dx, dy)
         hwire("met2", min(dx, s * TRUNK), max(dx, s * TRUNK), dy, 0.4)
         via2(s * TRUNK, dy)
@@ -595,12 +601,8 @@ def draw():
 
         # DEGENERATION RESISTOR, TEN SEGMENTS OF 26.5 UM, BESIDE ITS PAIR
         rd = res(side_x(s, 62.0, 70.9), 5.0, 0.35, 26.5, segments=10)
-        order_rd = list(range(10)) if p else list(range(9, -1, -1))
-        for i in range(9):
-            a, b = rd[order_rd[i]], rd[order_rd[i + 1]]
-            end = 1 if i % 2 == 0 else 0
-            box("met1", min(a[end][0], b[end][0]), a[end][1], max(a[end][2], b[end][2]), a[end][3])
-        outer_end, inner_end = rd[order_rd[0]][0], rd[order_rd[-1]][0]
+        rd = in_series(rd, reverse=not p, first_end=1)
+        outer_end, inner_end = rd[0][0], rd[-1][0]
         ey = centre(outer_end)[1]
         box("met1", min(outer_end[0], s * 72.705), ey - 0.15, max(outer_end[2], s * 72.705), ey + 0.15)
         vwire("met1", s * 72.705, ey - 0.15, 5.6, 0.29)
