@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-BENCHES := ac noise dc tran swing loop reject startup recover pseudores bias step lowtone
+BENCHES := ac noise dc tran swing loop reject startup recover pseudores bias step lowtone model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup tools layout layout-plot test pytest signoff crossings mismatch recovery clean
@@ -15,7 +15,7 @@ all: setup layout
 setup: tools build/setup.stamp
 
 tools:
-	@for tool in ngspice magic netgen signoff; do \
+	@for tool in ngspice openvaf magic netgen signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 

@@ -1,0 +1,270 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from measure import MeasureError, read_columns  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# OTA
+# Above a few MHz the extracted core has more poles and the layout's zeros, which two
+# poles and a zero cannot follow, so the fit stops at the loop's crossover region
+OTA_FIT_HZ = (1.0, 5e6)
+OTA_TOLERANCE = 0.05  # rms of ln(A) error, about 5 % in magnitude and 3 degrees
+ADMITTANCE_FIT_HZ = (1.0, 1e5)
+ADMITTANCE_TOLERANCE = 0.05
+
+# PSEUDO-RESISTOR
+JUNCTION_FLOOR_A = 1e-18  # below this the fit is linear in current, above it logarithmic
+JUNCTION_TOLERANCE = 0.5  # rms of asinh error, a factor of about 1.6
+ZERO_WEIGHT = 20.0  # the small-signal R at 0 V sets the high-pass corner
+
+# NOISE
+NOISE_FIT_HZ = (0.1, 1e4)
+NOISE_TOLERANCE = 0.15  # rms of ln(S) error
+
+# OUTPUT LIMIT
+LIMIT_FLATNESS = 0.01
+
+
+class FitError(Exception):
+    pass
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (273.15 + celsius) / CHARGE
+
+
+# SIMULATOR OUTPUT
+
+def read_table(path, names):
+    try:
+        return read_columns(path, names)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
+
+
+def read_scalars(text, names, source):
+    # ngspice's echo lines "name = value"; each name exactly once
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*", line, re.IGNORECASE)
+        if not match or match.group(1) not in names:
+            continue
+        name, field = match.groups()
+        if name in values:
+            raise FitError(f"{source}: {name} printed twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise FitError(f"{source}: unreadable {name} '{field}'") from None
+        if not np.isfinite(value):
+            raise FitError(f"{source}: {name} is not finite")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FitError(f"{source}: no {', '.join(missing)} in the output")
+    return values
+
+
+def band(frequency, limits, least, what):
+    keep = (frequency >= limits[0]) & (frequency <= limits[1])
+    if np.count_nonzero(keep) < least:
+        raise FitError(f"{what}: {np.count_nonzero(keep)} points from {limits[0]:g} to {limits[1]:g} Hz, need {least}")
+    return keep
+
+
+# OTA
+
+def two_pole(frequency, a0, fp1, fp2, tz):
+    s = 2j * np.pi * frequency
+    return a0 * (1 + s * tz) / ((1 + s / (2 * np.pi * fp1)) * (1 + s / (2 * np.pi * fp2)))
+
+
+def fit_ota(frequency, gain):
+    """DC gain, two poles and a zero time constant from the open-loop response."""
+    keep = band(frequency, OTA_FIT_HZ, 20, "OTA response")
+    frequency, gain = frequency[keep], gain[keep]
+    if np.any(gain == 0):
+        raise FitError("OTA response has a zero point")
+
+    # ln(A) holds the magnitude in its real part and the phase in its imaginary part
+    phase = np.unwrap(np.angle(gain))
+    measured = np.log(np.abs(gain)) + 1j * phase
+
+    a0 = np.abs(gain[0])
+    if a0 < 10:
+        raise FitError(f"OTA response: low-frequency gain {a0:.3g} is not an amplifier's")
+    fp1 = frequency[np.argmin(np.abs(phase + np.pi / 4))]
+    unity = frequency[np.argmin(np.abs(np.abs(gain) - 1))]
+    start = [np.log(a0), np.log(fp1), np.log(3 * unity), 0.0]
+
+    def residual(p):
+        model = two_pole(frequency, np.exp(p[0]), np.exp(p[1]), np.exp(p[2]), p[3] * 1e-9)
+        error = np.log(np.abs(model)) - measured.real + 1j * (np.unwrap(np.angle(model)) - phase)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, start, method="lm", x_scale=[1, 1, 1, 100])
+    rms = np.sqrt(np.mean(result.fun**2))
+    if not result.success or rms > OTA_TOLERANCE:
+        raise FitError(f"OTA fit: rms error {rms:.3g} of ln(A) (at most {OTA_TOLERANCE})")
+    a0, fp1, fp2 = np.exp(result.x[:3])
+    tz = result.x[3] * 1e-9
+    if fp2 < fp1:
+        fp1, fp2 = fp2, fp1
+    return {"a0": a0, "fp1": fp1, "fp2": fp2, "tz": tz, "rms": rms}
+
+
+def fit_input(frequency, admittance, gain, fp1):
+    """Input capacitance above the dominant pole, the Miller part below it, and the
+    conductance of the pseudo-resistor, which sees the output swing as well as the input's."""
+    keep = band(frequency, ADMITTANCE_FIT_HZ, 10, "input admittance")
+    frequency, admittance, gain = frequency[keep], admittance[keep], gain[keep]
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack([1j * omega, 1j * omega / (1 + 1j * frequency / fp1), 1 + gain])
+    # real and imaginary parts as one real problem, scaled so that every point counts alike
+    scale = 1 / np.abs(admittance)
+    matrix = np.vstack([(basis * scale[:, None]).real, (basis * scale[:, None]).imag])
+    target = np.concatenate([(admittance * scale).real, (admittance * scale).imag])
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    cpin, cmiller, conductance = solution
+    rms = np.sqrt(np.mean(np.abs(basis @ solution / admittance - 1) ** 2))
+    if min(solution) <= 0 or rms > ADMITTANCE_TOLERANCE:
+        raise FitError(
+            f"input admittance fit: cpin {cpin:.3g} F, cmiller {cmiller:.3g} F, conductance {conductance:.3g} S, "
+            f"rms error {rms:.3g} (at most {ADMITTANCE_TOLERANCE})"
+        )
+    return {"cpin": cpin, "cmiller": cmiller, "conductance": conductance, "rms": rms}
+
+
+# PSEUDO-RESISTOR
+
+def junction_current(volts, saturation, ideality, series, leak, vt):
+    """Current of the junction law with series resistance, solved for the inner voltage."""
+    volts = np.asarray(volts, dtype=float)
+    inner = np.minimum(volts, ideality * vt * np.log1p(np.maximum(volts, 0) / (series * saturation)))
+    # Newton on f(u) = u + series * Is * (exp(u / nVt) - 1) - v, which is monotonic
+    for _ in range(100):
+        growth = np.exp(np.minimum(inner / (ideality * vt), 700))
+        excess = inner + series * saturation * (growth - 1) - volts
+        slope = 1 + series * saturation * growth / (ideality * vt)
+        step = excess / slope
+        inner = inner - step
+        if np.all(np.abs(step) < 1e-12):
+            break
+    growth = np.exp(np.minimum(inner / (ideality * vt), 700))
+    return saturation * (growth - 1) + leak * volts
+
+
+def fit_junction(volts, amps, zero_volts, zero_amps, vt):
+    """Saturation current, ideality, series resistance and leak of the junction law."""
+    volts = np.asarray(volts, dtype=float)
+    amps = np.asarray(amps, dtype=float)
+    if len(volts) < 20 or volts.min() > -0.2 or volts.max() < 0.5:
+        raise FitError(f"pseudo-resistor I-V: {len(volts)} points from {volts.min():.3g} to {volts.max():.3g} V")
+    if np.any(np.sign(amps[volts > 0.05]) <= 0) or np.any(np.sign(amps[volts < -0.05]) >= 0):
+        raise FitError("pseudo-resistor I-V: the current does not follow the sign of the voltage")
+
+    slope, _ = np.polyfit(zero_volts, zero_amps, 1)
+    if slope <= 0:
+        raise FitError(f"pseudo-resistor I-V: conductance {slope:.3g} S at 0 V")
+
+    # START
+    # ideality from the forward decade near 0.2 V, saturation current from the conductance
+    # at 0 V, leak from the reverse slope
+    forward = (volts > 0.1) & (volts < 0.3)
+    rise, _ = np.polyfit(volts[forward], np.log(amps[forward]), 1)
+    ideality = 1 / (rise * vt)
+    saturation = 0.5 * slope * ideality * vt
+    reverse = volts < -0.2
+    leak = max(np.polyfit(volts[reverse], amps[reverse], 1)[0], 0.1 * slope)
+    top = volts.argmax()
+    series = max(volts[top] / amps[top], 1.0)
+    start = np.log([saturation, ideality, series, leak])
+
+    def residual(p):
+        saturation, ideality, series, leak = np.exp(p)
+        model = junction_current(volts, saturation, ideality, series, leak, vt)
+        error = np.arcsinh(model / JUNCTION_FLOOR_A) - np.arcsinh(amps / JUNCTION_FLOOR_A)
+        zero = ZERO_WEIGHT * np.log((saturation / (ideality * vt) + leak) / slope)
+        return np.append(error, zero)
+
+    result = least_squares(residual, start, method="trf")
+    saturation, ideality, series, leak = np.exp(result.x)
+    rms = np.sqrt(np.mean(result.fun[:-1] ** 2))
+    if not result.success or rms > JUNCTION_TOLERANCE:
+        raise FitError(f"junction fit: rms error {rms:.3g} of asinh(I/{JUNCTION_FLOOR_A:g} A) (at most {JUNCTION_TOLERANCE})")
+    r0 = 1 / (saturation / (ideality * vt) + leak)
+    return {"is": saturation, "n": ideality, "rs": series, "gleak": leak, "r0": r0, "r0_swept": 1 / slope, "rms": rms}
+
+
+# NOISE
+
+def fit_noise(frequency, density):
+    """White level, flicker level at 1 Hz and flicker exponent of an input-referred density."""
+    keep = band(frequency, NOISE_FIT_HZ, 10, "OTA noise")
+    frequency, power = frequency[keep], np.asarray(density)[keep] ** 2
+    if np.any(power <= 0):
+        raise FitError("OTA noise: density not positive")
+
+    start = np.log([power[-1], power[np.argmin(np.abs(frequency - 1))]]).tolist() + [1.0]
+
+    def residual(p):
+        white, flicker, exponent = np.exp(p[0]), np.exp(p[1]), p[2]
+        return np.log(white + flicker / frequency**exponent) - np.log(power)
+
+    result = least_squares(residual, start, bounds=([-np.inf, -np.inf, 0.3], [np.inf, np.inf, 2.0]))
+    rms = np.sqrt(np.mean(result.fun**2))
+    if not result.success or rms > NOISE_TOLERANCE:
+        raise FitError(f"noise fit: rms error {rms:.3g} of ln(S) (at most {NOISE_TOLERANCE})")
+    return {"sw": np.exp(result.x[0]), "kf": np.exp(result.x[1]), "af": result.x[2], "rms": rms}
+
+
+# OUTPUT LIMIT
+
+def fit_limit(vid, vod):
+    """Differential output limit, from both ends of an open-loop sweep."""
+    order = np.argsort(vid)
+    vid, vod = np.asarray(vid)[order], np.asarray(vod)[order]
+    if len(vid) < 10 or vid[0] >= 0 or vid[-1] <= 0:
+        raise FitError("OTA transfer: the sweep does not cross zero")
+    low, high = vod[:3], vod[-3:]
+    if high.mean() <= 0 or low.mean() >= 0:
+        raise FitError("OTA transfer: the output does not follow the sign of the input")
+    for end in (low, high):
+        if np.ptp(end) > LIMIT_FLATNESS * np.abs(end).mean():
+            raise FitError("OTA transfer: the output is not limited at the ends of the sweep")
+    return {"vsat": 0.5 * (high.mean() - low.mean())}
+
+
+# CHANNEL
+
+def crossing(frequency, gain_db, level):
+    """Frequency where a gain crosses a level, by interpolation in log frequency."""
+    above = gain_db >= level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for index in edges:
+        f0, f1 = np.log(frequency[index]), np.log(frequency[index + 1])
+        g0, g1 = gain_db[index], gain_db[index + 1]
+        found.append(np.exp(f0 + (level - g0) * (f1 - f0) / (g1 - g0)))
+    return found
+
+
+def corners(frequency, gain_db, reference_db, inside_hz):
+    """Lower and upper -3 dB corners about a passband point; None where the sweep has none."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise FitError("gain sweep: frequencies not increasing")
+    if not frequency[0] < inside_hz < frequency[-1]:
+        raise FitError(f"gain sweep: {inside_hz:g} Hz is outside {frequency[0]:g} to {frequency[-1]:g} Hz")
+    found = crossing(frequency, gain_db, reference_db - 3)
+    lower = [f for f in found if f < inside_hz]
+    upper = [f for f in found if f > inside_hz]
+    return (lower[-1] if lower else None), (upper[0] if upper else None)

@@ -31,8 +31,8 @@ The figures are from the full `signoff run signoff/kurvefront.toml` of 2026-12-2
 | 200 Hz tone gain in the full transient | 33.5 to 34.3 dB | 33.95 dB | 33.94 to 33.95 dB | extracted core, tran |
 | bias start-up, on ratio | 0.95 to 1.05 | 1.00 | 1.00 | schematic, startup |
 | CMRR at 50 Hz, worst of 20 samples (stretch) | at least 55 dB | 68.2 dB | tt only | extracted core, reject |
-| gain agreement of the model at 200 Hz | at most 0.2 dB | not built | | model |
-| high-pass corner (stretch) | at most 1 Hz | not built on the model | 0.74 Hz at ff_hot on the extracted core | model |
+| gain agreement of the model at 200 Hz | at most 0.2 dB | 0.0001 dB | 0.0001 dB | model against the extracted core, model |
+| high-pass corner (stretch) | at most 1 Hz | 1.8 mHz | 0.08 mHz (ss_cold) to 0.75 Hz (ff_hot) | model, model |
 
 The project holds rows of its own:
 

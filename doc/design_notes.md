@@ -112,3 +112,9 @@ The smallest Cc that meets the rule is 4 beta gm1 CL/gm2 = 0.42 pF. The chosen 4
 - Seen: a 5 Hz tone at +-0.25 V per output read 7.3 % THD and a gain 1.14 dB low at ff_hot after 1.2 s, while the small-signal high-pass time constant there is about 0.2 s.
 - Cause: on the negative output peaks the pseudo-resistor's junction conducts, and the rectified current moves the summing nodes and the output DC until forward and reverse conduction balance. That settles with a time constant near 8 s when hot, set by the reverse conduction.
 - Fix: the lowtone bench settles for 40 s before its 0.4 s window. THD is then 0.81 % at ff_hot and 0.13 % at tt, and the full-swing gain is within 0.042 dB of the small-signal gain at every corner (lowtone bench, full run). At tt THD was still falling at 40 s, so that figure errs high.
+
+## Model fit of the OTA input admittance
+
+- Seen: the first model bench stopped at tt with an input-admittance fit error of 29 %, all of it below about 30 Hz, where the measured admittance had a real part near 0.4 nS.
+- Cause: in the open-loop deck the pseudo-resistors stay across the outputs, as in the channel, and the output swings A times the input, so each pseudo-resistor draws (1 + A)/R from its summing node. With A = 19,900 and R = 50 TOhm that is the 0.4 nS.
+- Fix: the input fit has a third term, a conductance times (1 + A) with A taken from the same sweep. The fit error is now under 0.1 % at every corner, and the conductance that it returns is a second reading of the pseudo-resistor at the channel's operating point, within 1 % of the swept R at each corner (r_loop_tohm beside r0_swept_tohm in the model bench).
