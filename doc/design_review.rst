@@ -55,7 +55,7 @@ The plan was reviewed twice before design work, by reading it against the specif
    * - 9
      - At +-0.25 V of output swing both DDA pairs are fully switched, so the CM loop loses its gain at the peaks.
      - medium
-     - Each DDA pair has split half tails with 250 kOhm between the sources, a linear range of about +-0.25 V.
+     - Each DDA pair has split half tails with a resistor between the sources, 250 kOhm at first and 125 kOhm since finding 16, which still keeps both devices conducting over +-0.25 V.
      - Own row ``vocm_swing`` (swing bench, lowest and highest CM at full swing).
    * - 10
      - The noise row leaves out the pseudo-resistor noise, which dominates if R comes out low.
@@ -91,8 +91,8 @@ The plan was reviewed twice before design work, by reading it against the specif
    * - 16
      - The CM loop has about 6 uS at the loads, so the output CM under mismatch spans 589 to 617 mV against 580 to 620.
      - medium
-     - Four attempts at more loop gain or DDA area are recorded, and none narrowed the spread, so none was adopted. The cmfb loads and the CMFB diode were widened to W 24 um and 32 um, which keeps the CM at full swing within 598 to 607 mV on the extracted core.
-     - ``vocm_mismatch``, ``vocm_swing``, ``make mismatch`` (doc/mismatch.md, 5 of 200 samples out, listed).
+     - Closed. A Vt-mismatch sensitivity run one device at a time traced the spread to mirror current errors (tail, vbn mirror, CMFB half tails), which the loop divides by its Gm. The 125 kOhm degeneration (fifth attempt in the design notes) raises that Gm about 1.6 times: 200 samples at tt on the extracted core span 588.9 to 615.1 mV, sigma 5.1 mV, against 7.5 mV before. pm_cm is 62.3 deg at ff_hot and the CM at full swing 596 to 613 mV.
+     - ``vocm_mismatch``, ``vocm_swing``, ``pm_cm``, ``make mismatch`` (doc/mismatch.md, all 200 samples inside).
    * - 17
      - Anti-series pseudo-resistors cannot hold the summing-node level in ngspice: a well fed through one forward junction against gmin sits 0.18 V low at ss_cold.
      - high

@@ -599,8 +599,8 @@ def draw():
             via1(drop, 17.5)
             vwire("met2", drop, 17.5, y_d + exits[source] + 0.2, 0.33)
 
-        # DEGENERATION RESISTOR, TEN SEGMENTS OF 26.5 UM, BESIDE ITS PAIR
-        rd = res(side_x(s, 62.0, 70.9), 5.0, 0.35, 26.5, segments=10)
+        # DEGENERATION RESISTOR, TEN SEGMENTS OF 13.25 UM, BESIDE ITS PAIR
+        rd = res(side_x(s, 62.0, 70.9), 5.0, 0.35, 13.25, segments=10)
         rd = in_series(rd, reverse=not p, first_end=1)
         outer_end, inner_end = rd[0][0], rd[-1][0]
         ey = centre(outer_end)[1]

@@ -22,15 +22,15 @@ The figures are from the full `signoff run signoff/kurvefront.toml` of 2026-12-2
 | differential gain at 200 Hz | 33.5 to 34.3 dB | 33.94 dB | 33.93 to 33.94 dB | extracted core, ac |
 | input-referred noise, 1 to 250 Hz | at most 6 uVrms | 2.71 uVrms | 2.71 to 2.92 uVrms (ss_cold) | schematic, noise (pseudo-resistor share estimated) |
 | upper -3 dB bandwidth | at least 2 kHz | 39.1 kHz | 28.6 (ss_cold) to 53.8 kHz | extracted core, ac |
-| input-referred PSRR at 1 kHz, worst of 20 mismatch samples | at least 60 dB | 93.1 dB | tt only | extracted core, reject |
-| supply to differential output at 1 MHz, worst of 20 samples | at most -40 dB | -60.7 dB | tt only | extracted core, reject |
+| input-referred PSRR at 1 kHz, worst of 20 mismatch samples | at least 60 dB | 93.8 dB | tt only | extracted core, reject |
+| supply to differential output at 1 MHz, worst of 20 samples | at most -40 dB | -60.5 dB | tt only | extracted core, reject |
 | phase margin, differential loop | at least 65 deg | 89.0 deg | 88.8 to 89.1 deg | extracted core, loop |
-| phase margin, common-mode loop | at least 55 deg | 72.5 deg | 70.8 (ff_hot) to 73.5 deg | extracted core, loop |
+| phase margin, common-mode loop | at least 55 deg | 64.8 deg | 62.3 (ff_hot) to 66.4 deg | extracted core, loop |
 | supply current at 1.8 V, 27 C | at most 32 uA | 19.1 uA | tt only | extracted core, dc |
-| input tail source-drain voltage | at least 150 mV | 791 mV | 449 (ss_cold) to 1145 mV | extracted core, dc |
+| input tail source-drain voltage | at least 150 mV | 794 mV | 452 (ss_cold) to 1148 mV | extracted core, dc |
 | 200 Hz tone gain in the full transient | 33.5 to 34.3 dB | 33.95 dB | 33.94 to 33.95 dB | extracted core, tran |
 | bias start-up, on ratio | 0.95 to 1.05 | 1.00 | 1.00 | schematic, startup |
-| CMRR at 50 Hz, worst of 20 samples (stretch) | at least 55 dB | 68.2 dB | tt only | extracted core, reject |
+| CMRR at 50 Hz, worst of 20 samples (stretch) | at least 55 dB | 68.6 dB | tt only | extracted core, reject |
 | gain agreement of the model at 200 Hz | at most 0.2 dB | 0.0001 dB | 0.0001 dB | model against the extracted core, model |
 | high-pass corner (stretch) | at most 1 Hz | 1.8 mHz | 0.08 mHz (ss_cold) to 0.75 Hz (ff_hot) | model, model |
 
@@ -38,15 +38,15 @@ The project holds rows of its own:
 
 | figure | limit | tt | all three corners | source |
 |---|---|---|---|---|
-| output common mode at idle | 580 to 620 mV | 604 mV | 604 mV | extracted core, dc |
-| output common mode, 20 mismatch samples | 580 to 620 mV | 592 to 615 mV | tt only | extracted core, reject |
-| CMFB half-tail source-drain voltage | at least 150 mV | 714 mV | 377 (ss_cold) to 1062 mV | extracted core, dc |
-| output common mode at +-0.25 V swing | 580 to 620 mV | 604 to 606 mV | 598 (ff_hot) to 607 mV | extracted core, swing |
-| output common mode 5 ms after a start at vdd | 580 to 620 mV | 606 mV | 604 to 609 mV | extracted core, recover |
-| summing-node common mode at idle | 500 to 700 mV | 604 mV | 604 mV | extracted core, dc |
+| output common mode at idle | 580 to 620 mV | 601 mV | 601 mV | extracted core, dc |
+| output common mode, 20 mismatch samples | 580 to 620 mV | 594 to 610 mV | tt only | extracted core, reject |
+| CMFB half-tail source-drain voltage | at least 150 mV | 717 mV | 380 (ss_cold) to 1065 mV | extracted core, dc |
+| output common mode at +-0.25 V swing | 580 to 620 mV | 601 to 606 mV | 596 (ff_hot) to 613 mV (ss_cold) | extracted core, swing |
+| output common mode 5 ms after a start at vdd | 580 to 620 mV | 602 mV | 601 to 604 mV | extracted core, recover |
+| summing-node common mode at idle | 500 to 700 mV | 601 mV | 601 mV | extracted core, dc |
 | step overshoot | at most 1 % | 0.0 % | 0.0 % | extracted core, step |
-| 5 Hz gain at full swing less gain at 2 mVpp | within 0.2 dB | -0.001 dB | -0.042 dB (ff_hot) | extracted core, lowtone |
-| 5 Hz THD at +-0.25 V per output | at most 1 % | 0.13 % | 0.0022 to 0.81 % (ff_hot) | extracted core, lowtone |
+| 5 Hz gain at full swing less gain at 2 mVpp | within 0.2 dB | -0.001 dB | -0.046 dB (ff_hot) | extracted core, lowtone |
+| 5 Hz THD at +-0.25 V per output | at most 1 % | 0.12 % | 0.0015 to 0.80 % (ff_hot) | extracted core, lowtone |
 | inversion coefficient of the reference's ratioed pair | at most 0.1 | 0.060 | 0.060 to 0.064 | schematic, bias |
 | pseudo-resistor R at 0 V | at least 1.15 TOhm | 50.2 TOhm | 0.131 (ff_hot, out of reach) to 978 TOhm | schematic, pseudores |
 
@@ -56,7 +56,7 @@ Other figures from the same run:
 |---|---|---|---|---|
 | high-pass corner (ac bench) | 1.7 mHz | below the 0.1 mHz start of the sweep | 0.74 Hz | extracted core |
 | 1 % settling after a 4 mV step | 18.8 us | 25.7 us | 13.7 us | extracted core |
-| summing-node CM 5 ms after a start at vdd | 831 mV | 1167 mV | 636 mV | extracted core |
+| summing-node CM 5 ms after a start at vdd | 836 mV | 1170 mV | 653 mV | extracted core |
 | reference current | 1.00 uA | 0.735 uA | 1.39 uA | schematic |
 | I·R/(UT ln 8) of the reference | 1.53 | 1.47 | 1.58 | schematic |
 
@@ -73,7 +73,7 @@ The sign-off tool `signoff` must be on the PATH, with ngspice, Magic, Netgen and
 | `make` | installs the Python packages it needs, draws kf_core, runs every bench at tt and prints the results table |
 | `make test` | installs the same, draws kf_core, runs the pytest tests, then `signoff run` on each configuration in `signoff/` |
 
-`bash .ci/run` is the CI job. It installs what is missing, calls `make test`, and prints `signoff/pending`. A whole run takes about ten minutes on 8 cores, most of it the lowtone bench.
+`bash .ci/run` is the CI job. It installs what is missing, calls `make test`, and prints `signoff/pending`. A whole run takes about twelve minutes on 8 cores, most of it the lowtone bench.
 
 Outside CI:
 
@@ -110,7 +110,7 @@ Outside CI:
 
 ## Layout
 
-`layout/kf_core.py` draws kf_core with klayout.db from the kit's layers into `build/gds/kf_core.gds`, and `signoff run signoff/kf_core.toml` checks it: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, 25,902 um2 against 40,000, and the planted fault (one input-pair instance wired to the other side's drain) refused by LVS. The input pair is two rows, ABBABAAB over BAABABBA, with a dummy at each end of each row, in one n-well on the tail net with the steering pair. The tail has its own n-well on vdd. The halves are mirrored about a vertical axis, the loads and the CMFB diode are stacks of one W = 4 um unit, and each CMFB pair has its 250 kOhm resistor beside it. Every port and the probed inner nets (the stage-1 tail and the CMFB half-tail sources) are labelled on metal in the top cell. The core on its own, biased by the bench at kf_bias's branch currents of each corner, is held by the core bench in `signoff/kf_core.toml`: output CM 609 to 612 mV and tail source-drain voltage at least 444 mV on the extracted netlist.
+`layout/kf_core.py` draws kf_core with klayout.db from the kit's layers into `build/gds/kf_core.gds`, and `signoff run signoff/kf_core.toml` checks it: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, 25,902 um2 against 40,000, and the planted fault (one input-pair instance wired to the other side's drain) refused by LVS. The input pair is two rows, ABBABAAB over BAABABBA, with a dummy at each end of each row, in one n-well on the tail net with the steering pair. The tail has its own n-well on vdd. The halves are mirrored about a vertical axis, the loads and the CMFB diode are stacks of one W = 4 um unit, and each CMFB pair has its 125 kOhm resistor beside it. Every port and the probed inner nets (the stage-1 tail and the CMFB half-tail sources) are labelled on metal in the top cell. The core on its own, biased by the bench at kf_bias's branch currents of each corner, is held by the core bench in `signoff/kf_core.toml`: output CM 604 to 606 mV and tail source-drain voltage at least 448 mV on the extracted netlist.
 
 ![kf_core layout](doc/kf_core_layout.png)
 

@@ -12,7 +12,7 @@ Each entry is a design failure met while building the channel, with its cause an
 
 - Seen: output CM at 698 mV at tt on the first cut.
 - Cause: the DDA half tails were half-width mirror units (W = 4 um) for 0.5 uA each. Narrow-width effects made them carry 0.6 uA, so the CM loop settled with a 0.3 uA error that its low, degenerated gain turns into 100 mV.
-- Fix: each half tail is a full mirror unit (W = 8 um, 1 uA) and the degeneration resistor is 250 kOhm for the same +-0.25 V linear range. Output CM 599 mV at tt.
+- Fix: each half tail is a full mirror unit (W = 8 um, 1 uA) and the degeneration resistor is 250 kOhm for the same +-0.25 V linear range (125 kOhm since "Output CM under mismatch and the CM loop gain"). Output CM 599 mV at tt.
 
 ## Output CM pulled down at full swing when hot
 
@@ -24,7 +24,7 @@ Each entry is a design failure met while building the channel, with its cause an
 
 - Seen: 615 mV at all three corners.
 - Cause: the CM loop gain seen at the loads is only about I/V (1.5 uA over the 0.25 V linear range, 6 uS), so every percent of ratio error between the tail, the fixed loads and the CMFB diode moves the output CM by about 4 mV. The tail runs about 3 % under its mirror ratio at its lower source-drain voltage, and the vbn unit about 3 % under 1.5 uA.
-- Fix: the CMFB diode width sets the copy ratio and was chosen for the ratio the currents really have (W = 16 um then, and 32 um since the widening in "Output CM dipped at full swing on the extracted core"). The output CM is 600 to 603 mV at the three corners. The error is systematic, so it tracks across corners. Under mismatch it is not: the reject bench's 20 samples at tt give 589 to 617 mV (sigma 6.8 mV), inside the vocm_mismatch row but with little margin. More CM loop gain was taken to be the cure, but the attempts in "Output CM under mismatch and the CM loop gain" show that the spread hardly follows it.
+- Fix: the CMFB diode width sets the copy ratio and was chosen for the ratio the currents really have (W = 16 um then, and 32 um since the widening in "Output CM dipped at full swing on the extracted core"). The output CM is 600 to 603 mV at the three corners. The error is systematic, so it tracks across corners. Under mismatch it is not: the reject bench's 20 samples at tt gave 589 to 617 mV (sigma 6.8 mV), inside the vocm_mismatch row but with little margin. "Output CM under mismatch and the CM loop gain" finds the cause and halves the degeneration resistor, which raises the loop's Gm at the loads about 1.6 times.
 
 ## Summing nodes pulled down by the pseudo-resistor wells
 
@@ -65,7 +65,10 @@ Each entry is a design failure met while building the channel, with its cause an
 - Second attempt: three quarters of each load on cmfb (W 18 um) and a quarter on vbn (W 1.5 um), with the diode unchanged, which raises the loop gain at the loads 1.5 times. The spread narrowed to 587.2 to 607.8 mV. The idle CM moved to 595 mV at tt, though, and the swing bench read 578.3 mV at ff_hot (vocm_swing, at least 580), with pm_cm down to 65 deg. These runs used `signoff sim --schematic` on a copy of the tree.
 - Not adopted: the load split stays at half and half. Recentring the second attempt needs a new diode ratio and more swing margin in the DDA, and the drawn core was already being laid out around the present loads.
 - Third and fourth attempts, after the cmfb loads and the diode were widened (below): the degeneration resistor at 180 kOhm and at 125 kOhm, which raises the DDA's Gm about 1.3 and 1.6 times, gave 591 to 615 mV and 591 to 612 mV over the 20 samples (`signoff sim signoff/kurvefront.toml reject --schematic --corner tt` on a copy of the tree), and pm_cm fell to 61.7 deg at ff_hot with 125 kOhm. The DDA pairs at four times their area (W 40 um, L 4 um) gave 592 to 622 mV.
-- Where this leaves it: the spread hardly follows the loop gain or the DDA pairs' area, so the dominant term is neither the DDA offset nor a current error divided by the loop gain, as we had assumed. The cause is not identified yet. The next step is a run that draws mismatch in one block at a time. The 200-sample figure stays listed in signoff/pending.
+- Where that left it: the comparison was wrong. Its baseline was the extracted core's range, while the attempts ran on the schematic, whose own range at tt is wider (587 to 621 mV over 200 samples). Twenty samples could not show a change of that size either.
+- Analysis: a run that drew mismatch in one device at a time (the kit's Vt mismatch, the only mismatch it models, on the schematic at tt) and summed the squares predicted sigma 7.57 mV against 7.56 mV over 200 samples. The tail (Xtail) and the vbn mirror of kf_bias (XP3, which sets the fixed half of the loads) each give 35 % of the variance and the four CMFB half tails about 19 %, the DDA pairs 5 %, XN3 and the CMFB diode less. Every large term is a mirror current error, which the CM loop turns into an output CM error divided by its Gm at the loads, so the spread does follow the loop gain.
+- Fifth attempt, adopted: the 125 kOhm degeneration of the fourth attempt, now judged on 200 samples. `make mismatch` (200 fixed-seed samples at tt, extracted core) gives 588.9 to 615.1 mV, sigma 5.14 mV, against 584.9 to 624.0 mV and sigma 7.5 mV with 250 kOhm. On the schematic the same samples stay within 587.4 to 614.3 mV at ss_cold and ff_hot too (`signoff sim signoff/kurvefront.toml reject --schematic --samples 200 --corner ss_cold,ff_hot` on a copy of the tree). The price is pm_cm, 62.3 deg at ff_hot (at least 55), and an output CM over the +-0.25 V swing of 596.4 to 612.5 mV (vocm_swing), both from the run of every bench at tt, ss_cold and ff_hot on the extracted core; with 250 kOhm the schematic read 70.5 deg and 599.7 to 604.8 mV.
+- Not adopted: the vbp mirror unit and every copy at four times their area (W 16 um, L 8 um) took sigma to 4.5 mV on the schematic, and to 3.3 mV together with the 125 kOhm degeneration, but moved the idle CM to 599.1 mV at tt and 596.1 mV at ff_hot and the swing CM to 589.1 mV at ff_hot, and it needs the mirror row of the drawn core laid out again. XP3 alone at W 24 um, L 8 um gave sigma 4.5 mV but moved the idle CM to 585.7 mV at tt and 573.3 mV at ff_hot (vocm, at least 580), because the longer device no longer shares the unit's channel-length effects.
 
 ## Pole splitting with the chosen Cc
 

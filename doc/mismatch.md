@@ -1,16 +1,17 @@
 # Mismatch, 200 samples
 
-The reject bench runs 20 fixed-seed mismatch samples in CI. Outside CI, `make mismatch` runs the same bench with 200 fixed-seed samples at tt on the extracted core, and `benches/mismatch.py` reads every sample's log. The figures below are from that target, run on 2026-12-25 with the committed design.
+The reject bench runs 20 fixed-seed mismatch samples in CI. Outside CI, `make mismatch` runs the same bench with 200 fixed-seed samples at tt on the extracted core, and `benches/mismatch.py` reads every sample's log. The figures below are from that target, run on 2026-12-25 with the committed design (125 kOhm DDA degeneration).
 
 | figure | worst | mean | sigma | lowest | highest |
 |---|---|---|---|---|---|
-| input-referred PSRR at 1 kHz (dB) | 91.5 | 105.6 | 8.2 | 91.5 | 136.9 |
-| supply to differential output at 1 MHz, as attenuation (dB) | 56.0 | 70.8 | 6.8 | 56.0 | 95.3 |
-| CMRR at 50 Hz (dB) | 62.7 | 79.8 | 9.8 | 62.7 | 146.8 |
-| output common mode at idle (mV) | 624.0 | 603.4 | 7.5 | 584.9 | 624.0 |
-| differential output offset (mV) | -0.99 | 0.00 | 0.40 | -0.99 | 0.94 |
+| input-referred PSRR at 1 kHz (dB) | 91.2 | 106.1 | 9.0 | 91.2 | 148.5 |
+| supply to differential output at 1 MHz, as attenuation (dB) | 55.8 | 70.6 | 7.1 | 55.8 | 100.0 |
+| CMRR at 50 Hz (dB) | 64.3 | 80.6 | 10.4 | 64.3 | 147.8 |
+| output common mode at idle (mV) | 615.1 | 600.6 | 5.1 | 588.9 | 615.1 |
+| differential output offset (mV) | -1.00 | 0.01 | 0.41 | -1.00 | 0.97 |
 
 The worst PSRR, supply attenuation and CMRR are the lowest samples. The worst output common mode is the one farthest from 600 mV, and the worst offset is the one of largest magnitude.
 
-- Every sample meets psrr (at least 60 dB), supply_1mhz (at least 40 dB) and the stretch row cmrr (at least 55 dB).
-- Five samples of 200 put the output common mode above 620 mV, the top of the project's vocm_mismatch range, so `make mismatch` ends with an error. The 20 samples that CI runs lie between 592 and 615 mV. This item stays in signoff/pending. The design notes record four attempts at more CM loop gain and DDA area, none of which narrowed the spread, so its cause is still to be found.
+- Every sample meets psrr (at least 60 dB), supply_1mhz (at least 40 dB), the stretch row cmrr (at least 55 dB) and the project's vocm_mismatch range (580 to 620 mV), and `make mismatch` ends without error.
+- With the earlier 250 kOhm degeneration the same target put five samples above 620 mV (584.9 to 624.0 mV, sigma 7.5 mV). "Output CM under mismatch and the CM loop gain" in the design notes traces the spread to mirror current errors and records the attempts.
+- The kit models threshold mismatch only, so these figures hold no current-factor or capacitor mismatch.

@@ -1,17 +1,17 @@
 # Recovery of the summing nodes
 
-The recover bench starts the channel with both outputs and both summing nodes at vdd, the state that a large CM step at the electrodes leaves behind. Within 5 ms the CMFB returns the output CM to 603 to 609 mV at every corner, and the recover row holds that. The summing nodes come back much more slowly, only through the forward junction of each pseudo-resistor. Until they fall below vbn, the CM steering pair holds the tail and the channel does not amplify.
+The recover bench starts the channel with both outputs and both summing nodes at vdd, the state that a large CM step at the electrodes leaves behind. Within 5 ms the CMFB returns the output CM to 601 to 604 mV at every corner, and the recover row holds that. The summing nodes come back much more slowly, only through the forward junction of each pseudo-resistor. Until they fall below vbn, the CM steering pair holds the tail and the channel does not amplify.
 
 `make recovery` runs the same start for 1e5 s (about 28 hours) at the three corners on the extracted core and prints the last time the summing-node CM crosses each level. The figures below are from that target, run on 2026-12-25. The earlier design, with the 0.4 pF capacitor unit and a two-element pseudo-resistor, ran the same deck on its schematic for comparison.
 
 | summing-node CM falls below | tt | ss_cold | ff_hot | tt, 0.4 pF unit | ss_cold, 0.4 pF unit | ff_hot, 0.4 pF unit |
 |---|---|---|---|---|---|---|
-| vbn (pair takes the tail again) | 2.1 s | 2896 s | 1.3 us | 1.8 s | 593 s | 1.2 us |
-| 700 mV | 316 s | 50146 s | 1.4 us | 76 s | 10839 s | 0.5 us |
-| 650 mV | 1535 s | not in 1e5 s | 2.8 us | 360 s | 25834 s | 1.1 us |
-| 620 mV | 4953 s | not in 1e5 s | 5.8 s | 1122 s | 46749 s | 1.8 us |
-| level after 1e5 s | 605 mV | 662 mV | 604 mV | 602 mV | 602 mV | 603 mV |
+| vbn (pair takes the tail again) | 2.7 s | 2492 s | 1.3 us | 1.8 s | 593 s | 1.2 us |
+| 700 mV | 285 s | 46611 s | 1.4 us | 76 s | 10839 s | 0.5 us |
+| 650 mV | 1375 s | not in 1e5 s | 0.32 s | 360 s | 25834 s | 1.1 us |
+| 620 mV | 4250 s | not in 1e5 s | 7.4 s | 1122 s | 46749 s | 1.8 us |
+| level after 1e5 s | 601 mV | 658 mV | 601 mV | 602 mV | 602 mV | 603 mV |
 
 - The recovery is slower than before by about the ratio of the capacitances. Recovery and the high-pass corner share the product R·C, so the larger unit that brought the corner under 1 Hz also lengthens the recovery. This is listed in signoff/pending.
-- When hot, the channel of the diode-connected element carries the summing nodes down within microseconds, and only the last 20 mV take seconds.
-- Cold, the junction's current is tiny, and the channel is ready to amplify only after about 48 minutes. A fast-settle path across Cf at power-up is the fix and comes after the specification stands.
+- When hot, the channel of the diode-connected element carries the summing nodes down to 700 mV within microseconds, and the approach to the final 601 mV takes seconds (650 mV after 0.32 s).
+- Cold, the junction's current is tiny, and the channel is ready to amplify only after about 42 minutes. A fast-settle path across Cf at power-up is the fix and comes after the specification stands.
