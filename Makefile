@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 BENCHES := ac noise dc tran swing loop reject startup recover pseudores bias step lowtone model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tools layout layout-plot test pytest signoff crossings mismatch recovery clean
+.PHONY: all setup tools layout layout-plot test pytest signoff crossings mismatch recovery records datasheet clean
 
 all: setup layout
 	signoff sim signoff/kurvefront.toml $(BENCHES) --corner tt -j $(JOBS) --out build/signoff/typical
@@ -68,6 +68,20 @@ mismatch: setup layout
 # Return of the summing nodes after a start at vdd, up to 1e5 s
 recovery: setup layout
 	signoff sim long/kurvefront.toml recover_long --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/signoff/recovery
+
+# Long records on the Verilog-A model, fitted at each corner, and one beat against the transistors
+RECORD_BENCHES := ecg subhertz offset_step ecg_short
+CORNERS := tt,ss_cold,ff_hot
+
+records: setup layout
+	signoff sim long/kurvefront.toml $(RECORD_BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/signoff/records
+
+# Fresh runs for the datasheet's plots; each plot names the run that it comes from
+datasheet: setup layout-plot records
+	signoff sim signoff/kurvefront.toml ac noise model --corner $(CORNERS) -j $(JOBS) --out build/signoff/datasheet/corners
+	signoff sim signoff/kurvefront.toml reject --corner tt -j $(JOBS) --out build/signoff/datasheet/reject
+	$(PYTHON) doc/plots.py --corners build/signoff/datasheet/corners --reject build/signoff/datasheet/reject \
+	  --records build/signoff/records --out doc
 
 clean:
 	rm -rf build

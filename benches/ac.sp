@@ -27,6 +27,9 @@ Cadcn outn 0 5p
 set num_threads=1
 ac dec 40 0.1m 10meg
 let gain = db((v(outp) - v(outn)) / (v(sigp) - v(sign)))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_gain.txt gain
 meas ac gain_200 find gain at=200
 let edge = gain_200 - 3
 meas ac f_upper when gain=edge cross=last

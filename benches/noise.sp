@@ -80,6 +80,11 @@ alter Vprobelower dc=1.2
 alter Rpseudop = $r_small
 alter Rpseudon = $r_small
 noise v(outp, outn) Vdiff dec 20 1 250
+setplot previous
+let density = inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt density
 setplot noise2
 let sim_uvrms = inoise_total * 1e6
 let est_sq = 2 * 1.380649e-23 * $kelvin / (pi * pi * $r_small * $cin * $cin) * (1 - 1/250)

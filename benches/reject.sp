@@ -61,6 +61,11 @@ let avdd = mag(v(outp) - v(outn))
 meas ac avdd_1k find avdd at=1k
 meas ac avdd_1meg find avdd at=1meg
 let psrr_db = db($adm_1k / avdd_1k)
+let psrr_curve = db(ac1.adm / avdd)
+let cmrr_curve = db(ac1.adm / ac2.acm)
+set wr_singlescale
+set wr_vecnames
+wrdata reject_curves.txt psrr_curve cmrr_curve
 let vdd_atten_1mhz_db = -db(avdd_1meg)
 
 echo "psrr_db = $&psrr_db"

@@ -40,8 +40,8 @@ The plan was reviewed twice before design work, by reading it against the specif
    * - 6
      - With Cf doubled the model follows the patched circuit, so no model row fails.
      - medium
-     - Not built yet. The model prints its own gain, held by a row of the project, and the Cf fault gets a second entry on that row.
-     - Listed in ``signoff/pending`` until the model exists.
+     - The model takes Cin and Cf from an .ac run of kf_capnet at each corner, so a patched Cf reaches it. It prints its own gain, held by the project's row ``model_gain_db`` (33.5 to 34.3 dB), and the Cf fault has one entry on ``gain`` and one on ``model_gain_db``. With two units the model reads 27.93 dB at tt.
+     - Faults ``cf_two_units_gain`` (``spec:gain``) and ``cf_two_units_model`` (``spec:model_gain_db``), both in ``signoff run``.
    * - 7
      - A CM step at the electrodes turns the input pair off. The fixed half of the loads pulls stage 1 down, both outputs go to vdd, and the pseudo-resistors hold the summing nodes there.
      - high
@@ -118,5 +118,40 @@ The plan was reviewed twice before design work, by reading it against the specif
      - medium
      - The forward path is kept. The recover bench reports the summing-node level, and the return times are recorded.
      - ``recover``, ``vsum_end_mv``, ``make recovery``.
+   * - 22
+     - An open-loop .ac of the core with its pseudo-resistors in place reads their (1 + A)/R as input conductance, 0.4 nS at tt, and a two-capacitor fit of the input admittance misses by 29 %.
+     - medium
+     - The input fit carries a (1 + A) conductance term. Its value reads the pseudo-resistor again, within 1 % of the swept R.
+     - Model bench (``r_loop_tohm`` beside ``r0_swept_tohm``), ``tests/test_fit.py``.
+   * - 23
+     - Hour-long records on the model with steps of seconds ring by 8 mV under the trapezoidal rule, and the -0.3 V step seemed to settle 10 mV off.
+     - medium
+     - Every transient record of the model runs with Gear's method.
+     - ``make records`` (doc/records.md).
+   * - 24
+     - The 0.75 Hz high-pass corner at ff_hot meets its 1 Hz stretch limit but distorts the ECG record by 14.5 % rms.
+     - medium
+     - None in this design. It needs a larger R when hot, the open pseudo_r row.
+     - ``make records`` (doc/records.md), ``pseudo_r`` in ``signoff/pending``.
 
-Rows 1 to 6 come from the first review of the plan, 7 to 10 from its second review, 11 to 16 from the review of the built channel, and 17 to 21 from the review of the plan's second round (pseudo-resistor and layout). The figures quoted are from the full ``signoff run`` of 2026-12-25 with the extracted core, and from the make targets named.
+Rows 1 to 6 come from the first review of the plan, 7 to 10 from its second review, 11 to 16 from the review of the built channel, 17 to 21 from the review of the plan's second round (pseudo-resistor and layout), and 22 to 24 from building and running the model. The figures quoted are from the full ``signoff run`` of 2026-12-25 with the extracted core, and from the make targets named.
+
+Rows added with the model
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Row
+     - Figure
+     - Covered by
+   * - ``model_gain``
+     - ``model.gain_err_db``, the model's gain at 200 Hz less the transistor channel's, at most 0.2 dB
+     - Model bench at every corner: the parameters come from the capacitor network, the open-loop core, its noise and one pseudo-resistor, never from the channel's gain.
+   * - ``highpass`` (stretch)
+     - ``model.fhp_hz``, at most 1 Hz
+     - Model bench at every corner, beside the transistor channel's own corner (``channel_fhp_hz``).
+   * - ``model_gain_db``
+     - ``model.gain_db``, 33.5 to 34.3 dB
+     - Model bench at every corner, and the fault ``cf_two_units_model``.

@@ -268,3 +268,27 @@ def corners(frequency, gain_db, reference_db, inside_hz):
     lower = [f for f in found if f < inside_hz]
     upper = [f for f in found if f > inside_hz]
     return (lower[-1] if lower else None), (upper[0] if upper else None)
+
+
+# RECORDS
+
+def check_record(time):
+    time = np.asarray(time, dtype=float)
+    if len(time) < 3 or time[0] != 0 or np.any(np.diff(time) <= 0):
+        raise FitError("transient record: times do not start at 0 and increase")
+
+
+def return_time(time, signal, event, band_v):
+    """Time after which a signal stays within a band about its level before an event;
+    None if it has not returned by the end of the record."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    before = time < event
+    if np.count_nonzero(before) < 2 or time[-1] <= event:
+        raise FitError(f"transient record: it must run from before {event:g} s to after it")
+    outside = np.nonzero((np.abs(signal - signal[before].mean()) > band_v) & (time > event))[0]
+    if len(outside) == 0:
+        return event
+    if outside[-1] == len(time) - 1:
+        return None
+    return time[outside[-1] + 1]

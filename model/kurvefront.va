@@ -39,7 +39,7 @@ module kurvefront_va(inp, inn, outp, outn, vcm, vdd, vss);
 
     // The output stays within the rails through a soft limit of this width
     localparam real vsoft = 5e-3;
-    localparam real vclamp = 10e-3;
+    localparam real vclamp = 5e-3;
 
     real vt, vid, vdiff, vmag, vmid, shift, ip, in, iclamp;
 
@@ -87,8 +87,9 @@ module kurvefront_va(inp, inn, outp, outn, vcm, vdd, vss);
         // TWO POLES
         // Each state is a unit conductance with a capacitance of 1/(2 pi f), so it reads
         // in volts. The first state is clamped to the output limit, which also keeps it
-        // from winding up while the outputs sit at the rails
-        iclamp = limexp((V(pole1) - vsat) / vclamp) - limexp((-vsat - V(pole1)) / vclamp);
+        // from winding up while the outputs sit at the rails. The clamp scales with a0, so
+        // that even a0 times a large input pushes the state only a few vclamp past vsat
+        iclamp = a0 * (limexp((V(pole1) - vsat) / vclamp) - limexp((-vsat - V(pole1)) / vclamp));
         I(pole1) <+ ddt(V(pole1)) / (2 * `M_PI * fp1) + V(pole1) - a0 * vid + iclamp;
         I(pole2) <+ ddt(V(pole2)) / (2 * `M_PI * fp2) + V(pole2) - V(pole1);
         vdiff = V(pole2) + tz * ddt(V(pole2));

@@ -252,3 +252,37 @@ def test_bench_reports_a_failed_simulation(tmp_path):
     run = bench.Run(tmp_path, "/kit/header.spice", "/kit/cells.spice", decks)
     with pytest.raises(fit.FitError, match="ngspice failed"):
         run.ngspice("broken")
+
+
+# RECORDS
+
+def test_return_time_of_a_decay():
+    time = np.concatenate([[0.0], np.geomspace(1e-6, 1e3, 4000)])
+    event = 1e-3
+    signal = np.where(time > event, 1.8 * np.exp(-(time - event) / 20.0), 0.0)
+    # 1.8 V decays to 5 mV after 20 ln(360) s
+    returned = fit.return_time(time, signal, event, 5e-3)
+    assert returned - event == pytest.approx(20 * np.log(1.8 / 5e-3), rel=0.01)
+
+
+def test_return_time_about_the_level_before_the_event():
+    time = np.linspace(0, 10, 10001)
+    signal = 0.1 + np.where(time > 1, -0.5 * np.exp(-(time - 1)), 0.0)
+    assert fit.return_time(time, signal, 1.0, 5e-3) - 1 == pytest.approx(np.log(100), rel=0.01)
+
+
+def test_return_time_not_returned():
+    time = np.linspace(0, 10, 1001)
+    signal = np.where(time > 1, 1.0 - 0.01 * time, 0.0)
+    assert fit.return_time(time, signal, 1.0, 5e-3) is None
+
+
+def test_return_time_needs_the_event_inside():
+    time = np.linspace(0, 10, 1001)
+    with pytest.raises(fit.FitError, match="before"):
+        fit.return_time(time, np.zeros_like(time), 20.0, 5e-3)
+
+
+def test_record_times_must_increase():
+    with pytest.raises(fit.FitError, match="increase"):
+        fit.check_record(np.array([0.0, 1.0, 1.0, 2.0]))

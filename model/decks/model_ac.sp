@@ -41,6 +41,10 @@ ac lin 1 200 200
 let gain200 = db((v(outp) - v(outn)) / v(diff))
 wrdata model_ac_200.txt gain200
 noise v(outp, outn) Vdiff dec 20 1 250
+setplot previous
+let density = inoise_spectrum
+wrdata model_noise.txt density
+setplot next
 let vin = inoise_total
 echo "vin = $&vin"
 .endc

@@ -1,6 +1,6 @@
 # kurvefront
 
-kurvefront is one channel of a fully differential, capacitively coupled ECG amplifier in SKY130 with a closed-loop gain of 50 (33.98 dB), built to share a noisy 1.8 V rail with a digital core. The electrodes drive 91 pF input capacitors into a PMOS-input two-stage OTA, and 1.8 pF feedback capacitors set the gain by a count of equal MIM units. A diode-connected PMOS pseudo-resistor across each feedback capacitor sets the DC level and a sub-hertz high-pass corner. A difference-difference CMFB amplifier locks the output common mode to a 0.6 V reference, so supply ripple reaches both halves alike and only mismatch turns it into signal. The core (OTA, CMFB and pseudo-resistors) is drawn, and every channel figure below except noise is simulated with its extracted netlist.
+kurvefront is one channel of a fully differential, capacitively coupled ECG amplifier in SKY130 with a closed-loop gain of 50 (33.98 dB), built to share a noisy 1.8 V rail with a digital core. The electrodes drive 91 pF input capacitors into a PMOS-input two-stage OTA, and 1.8 pF feedback capacitors set the gain by a count of equal MIM units. A diode-connected PMOS pseudo-resistor across each feedback capacitor sets the DC level and a sub-hertz high-pass corner. A difference-difference CMFB amplifier locks the output common mode to a 0.6 V reference, so supply ripple reaches both halves alike and only mismatch turns it into signal. The core (OTA, CMFB and pseudo-resistors) is drawn, and every channel figure below except noise is simulated with its extracted netlist. A Verilog-A model, fitted at each corner from block simulations of the extracted core, carries the records too long for transistors. The datasheet for a designer who places the IP is `doc/datasheet.md`.
 
 ```
              Cin 91 pF             Cf 1.8 pF, pseudo-R in parallel
@@ -31,7 +31,7 @@ The figures are from the full `signoff run signoff/kurvefront.toml` of 2026-12-2
 | 200 Hz tone gain in the full transient | 33.5 to 34.3 dB | 33.95 dB | 33.94 to 33.95 dB | extracted core, tran |
 | bias start-up, on ratio | 0.95 to 1.05 | 1.00 | 1.00 | schematic, startup |
 | CMRR at 50 Hz, worst of 20 samples (stretch) | at least 55 dB | 68.6 dB | tt only | extracted core, reject |
-| gain agreement of the model at 200 Hz | at most 0.2 dB | 0.0001 dB | 0.0001 dB | model against the extracted core, model |
+| gain agreement of the model at 200 Hz | at most 0.2 dB | 0.00007 dB | 0.00007 to 0.00014 dB (ss_cold) | model against the extracted core, model |
 | high-pass corner (stretch) | at most 1 Hz | 1.8 mHz | 0.08 mHz (ss_cold) to 0.75 Hz (ff_hot) | model, model |
 
 The project holds rows of its own:
@@ -49,6 +49,7 @@ The project holds rows of its own:
 | 5 Hz THD at +-0.25 V per output | at most 1 % | 0.12 % | 0.0015 to 0.80 % (ff_hot) | extracted core, lowtone |
 | inversion coefficient of the reference's ratioed pair | at most 0.1 | 0.060 | 0.060 to 0.064 | schematic, bias |
 | pseudo-resistor R at 0 V | at least 1.15 TOhm | 50.2 TOhm | 0.131 (ff_hot, out of reach) to 978 TOhm | schematic, pseudores |
+| gain of the Verilog-A model at 200 Hz | 33.5 to 34.3 dB | 33.94 dB | 33.93 to 33.94 dB | model, model |
 
 Other figures from the same run:
 
@@ -66,7 +67,7 @@ Open items, with their best figures, are listed in `signoff/pending`. The design
 
 ## Running it
 
-The sign-off tool `signoff` must be on the PATH, with ngspice, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`. Only a `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything still failing is on the pending list.
+The sign-off tool `signoff` must be on the PATH, with ngspice, OpenVAF, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`. Only a `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything still failing is on the pending list.
 
 | command | what it does |
 |---|---|
@@ -83,6 +84,8 @@ Outside CI:
 | `make mismatch` | the reject bench with 200 fixed-seed samples at tt, summarised by `benches/mismatch.py` (doc/mismatch.md) |
 | `make recovery` | the return of the summing nodes after a start at vdd, up to 1e5 s, from `long/kurvefront.toml` (doc/recovery.md) |
 | `make layout-plot` | redraws `doc/kf_core_layout.png` from the GDS |
+| `make records` | the long records on the Verilog-A model at the three corners, and one beat against the transistors, from `long/kurvefront.toml` (doc/records.md) |
+| `make datasheet` | `make records`, fresh ac, noise, model and reject runs, and the datasheet's plots drawn from them by `doc/plots.py` |
 
 ## Blocks
 
@@ -97,6 +100,7 @@ Outside CI:
 | kf_core | `cells/kf_core.spice` | kf_ota and the two pseudo-resistors; the drawn cell |
 | kf_channel | `cells/kf_channel.spice` | kf_core with kf_capnet: Cin (50 units of 30 um x 30 um), Cf (1 unit) and their wire estimates |
 | kurvefront | `cells/kurvefront.spice` | kf_bias and one kf_channel |
+| kurvefront_va | `model/kurvefront.va` | the channel as equations (Verilog-A), fitted per corner by `model/fit.py` from the block decks in `model/decks/` |
 
 ### Ports
 
@@ -134,6 +138,9 @@ Every bench feeds each electrode through 51 kOhm in parallel with 47 nF, the ref
 | step | 4 mV differential step with a 1 us edge | overshoot_pct, settle_us, step_mv (`benches/measure.py`) |
 | lowtone | 5 Hz tone at +-0.25 V per output and at 2 mVpp, 40 s of settling | gain_small_db, gain_full_db, gain_delta_db, thd_pct (`benches/measure.py`) |
 | core | kf_core alone, biased by the bench (`signoff/kf_core.toml`) | vocm_mv, tail_vsd_mv, vsum_mv |
+| model | command `model/bench.py`: capacitor network, open-loop core (.ac, DC sweep, .noise) and one pseudo-resistor's I-V at the corner, fit, then the compiled model and the transistor channel | gain_db, gain_err_db, fhp_hz, f3db_khz, vin_uvrms, the fitted parameters |
 | recover_long | the recover start for 1e5 s (`long/kurvefront.toml`) | times at which the summing nodes pass vbn, 700, 650 and 620 mV |
+| ecg, subhertz, offset_step | command `model/records.py` on the fitted model (`long/kurvefront.toml`) | error of a 10 s ECG record, gain from 1 uHz to 100 Hz, return time after a 0.3 V electrode step |
+| ecg_short | the same, one 0.5 s beat on the model and on the transistors | agree_rms_uv, agree_peak_uv |
 
 The noise bench replaces each pseudo-resistor by a noiseless resistor of its measured R and wires the channel from kf_ota's schematic, because ngspice's adjoint noise solve fails with the off pseudo-resistor device in the circuit. The reason and the check behind it are in the design notes.
