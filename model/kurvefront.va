@@ -39,6 +39,7 @@ module kurvefront_va(inp, inn, outp, outn, vcm, vdd, vss);
 
     // The output stays within the rails through a soft limit of this width
     localparam real vsoft = 5e-3;
+    // and the first pole state within +-vsat through a clamp of this width
     localparam real vclamp = 5e-3;
 
     real vt, vid, vdiff, vmag, vmid, shift, ip, in, iclamp;

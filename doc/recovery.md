@@ -15,3 +15,9 @@ The recover bench starts the channel with both outputs and both summing nodes at
 - The recovery is slower than before by about the ratio of the capacitances. Recovery and the high-pass corner share the product R·C, so the larger unit that brought the corner under 1 Hz also lengthens the recovery. This is listed in signoff/pending.
 - When hot, the channel of the diode-connected element carries the summing nodes down to 700 mV within microseconds, and the approach to the final 601 mV takes seconds (650 mV after 0.32 s).
 - Cold, the junction's current is tiny, and the channel is ready to amplify only after about 42 minutes. A fast-settle path across Cf at power-up is the fix and comes after the specification stands.
+
+## Why no sizing of this element brings it back
+
+The last part of any return is small-signal: once the voltage across the pseudo-resistor is a few n·UT, it discharges Cf with the time constant R·Cf, and R·Cf = 1/(2π f_hp) is the high-pass corner itself. With the fitted values of the model bench of 2026-12-25 (`make datasheet`), R·Cf is 91 s at tt, 1920 s at ss_cold and 0.21 s at ff_hot. The +0.3 V electrode step of `make records`, which leaves the junction forward biased, comes back within 1 % of full scale after 3.2, 3.9 and 3.4 of these time constants. The -0.3 V step leaves it reverse biased, so the return is held to the junction's reverse current and takes 76, 5.7 and 216 time constants.
+
+R is the leakage of one junction, and it spreads 7500 times from ff_hot (0.131 TOhm) to ss_cold (978 TOhm). A corner of at most 1 Hz at ff_hot needs R·Cf of at least 0.16 s there, which is at least 1200 s at ss_cold. A faster return at one corner therefore costs the corner limit at another, and the four pseudo-resistor arrangements of doc/attempts/ each moved both together: the 0.4 pF unit returned to 620 mV in 1122 s at tt (table above, with a two-element pseudo-resistor), and the same unit with the present element put the corner at 2.99 Hz at ff_hot (attempt 4). Only a path that is switched in for the return, and out again for the measurement, separates the two.
