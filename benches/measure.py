@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -73,6 +74,32 @@ def read_columns(path, names):
 
     data = np.array(rows)
     return {name: data[:, header.index(name)] for name in names}
+
+
+FIGURE_LINE = re.compile(r"\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*", re.IGNORECASE)
+
+
+def read_scalars(text, names, source):
+    """Values of "name = value" lines (ngspice's echo, or a bench log), each name exactly once."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.fullmatch(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, field = match.groups()
+        if name in values:
+            raise MeasureError(f"{source}: {name} printed twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasureError(f"{source}: unreadable {name} '{field}'") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{source}: {name} is not finite")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{source}: no {', '.join(missing)}")
+    return values
 
 
 def check_increasing(time):

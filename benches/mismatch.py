@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, read_scalars  # noqa: E402
 
 # How the worst sample of each figure is chosen
 WORST = {
@@ -15,37 +17,18 @@ WORST = {
     "vout_offset_mv": ("farthest", 0.0),
 }
 
-FIGURE_LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
-
 
 class SummaryError(Exception):
     pass
 
 
 def read_figures(log, names):
-    found = {}
     try:
-        lines = Path(log).read_text().splitlines()
+        return read_scalars(Path(log).read_text(), names, log)
     except OSError as error:
         raise SummaryError(f"cannot read {log}: {error.strerror}") from None
-    for line in lines:
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise SummaryError(f"{log}: unreadable {name} '{text}'") from None
-        if not np.isfinite(value):
-            raise SummaryError(f"{log}: {name} is not finite")
-        if name in found:
-            raise SummaryError(f"{log}: {name} printed twice")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SummaryError(f"{log}: no {', '.join(missing)}")
-    return found
+    except MeasureError as error:
+        raise SummaryError(str(error)) from None
 
 
 def collect(folder, names, samples):

@@ -143,18 +143,22 @@ def number(variable):
         raise fit.FitError(f"{variable} '{os.environ[variable]}' is not a number") from None
 
 
+def corner():
+    """The run folder and the conditions of the corner that signoff runs this command at."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise fit.FitError(f"{', '.join(missing)} not set")
+    run = Run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    return run, number("SIGNOFF_TEMP"), number("SIGNOFF_VDD")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fits the Verilog-A channel at one corner and compares it with the transistors.")
     parser.parse_args(argv)
 
     try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-                   if not os.environ.get(name)]
-        if missing:
-            raise fit.FitError(f"{', '.join(missing)} not set")
-        run = Run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        celsius = number("SIGNOFF_TEMP")
-        vdd = number("SIGNOFF_VDD")
+        run, celsius, vdd = corner()
 
         parameters, junction, quality = fit_blocks(run, celsius)
         card = model_card(parameters)

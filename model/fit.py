@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import MeasureError, read_columns  # noqa: E402
+from measure import MeasureError, read_columns, read_scalars as measure_scalars  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -50,26 +49,10 @@ def read_table(path, names):
 
 
 def read_scalars(text, names, source):
-    # ngspice's echo lines "name = value"; each name exactly once
-    values = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*", line, re.IGNORECASE)
-        if not match or match.group(1) not in names:
-            continue
-        name, field = match.groups()
-        if name in values:
-            raise FitError(f"{source}: {name} printed twice")
-        try:
-            value = float(field)
-        except ValueError:
-            raise FitError(f"{source}: unreadable {name} '{field}'") from None
-        if not np.isfinite(value):
-            raise FitError(f"{source}: {name} is not finite")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise FitError(f"{source}: no {', '.join(missing)} in the output")
-    return values
+    try:
+        return measure_scalars(text, names, source)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 def band(frequency, limits, least, what):

@@ -35,13 +35,7 @@ STEP_POINTS = 4000  # largest step is the record over this
 # COMMON
 
 def prepare():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        raise fit.FitError(f"{', '.join(missing)} not set")
-    run = bench.Run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    celsius = bench.number("SIGNOFF_TEMP")
-    vdd = bench.number("SIGNOFF_VDD")
+    run, celsius, vdd = bench.corner()
     parameters, _, _ = bench.fit_blocks(run, celsius)
     card = bench.model_card(parameters)
     (run.folder / "model_card.spice").write_text(card)

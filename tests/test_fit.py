@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from wrdata import write_wrdata
 
 MODEL = Path(__file__).resolve().parents[1] / "model"
 sys.path.insert(0, str(MODEL))
@@ -18,15 +19,6 @@ VT = fit.thermal_voltage(27.0)
 def log_sweep(start, stop, per_decade=20):
     decades = np.log10(stop / start)
     return start * 10 ** (np.arange(int(decades * per_decade) + 1) / per_decade)
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    lines = ["".join(f" {name:<15}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # OTA

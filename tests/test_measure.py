@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from wrdata import write_wrdata
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
 spec = importlib.util.spec_from_file_location("measure", SCRIPT)
@@ -24,16 +25,6 @@ def time_axis(stop=25e-3, seed=7, shortest=2e-6, longest=18e-6):
     steps = np.random.default_rng(seed).uniform(shortest, longest, int(stop / shortest))
     time = np.concatenate([[0.0], np.cumsum(steps)])
     return np.append(time[time < stop - shortest], stop)
-
-
-def write_wrdata(path, columns):
-    # Same layout as wrdata with wr_singlescale and wr_vecnames
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    lines = ["".join(f" {name:<15}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def tran_record(folder, gain=50.0, shift_deg=0.0, stop=25e-3, drop=None):

@@ -121,3 +121,21 @@ The smallest Cc that meets the rule is 4 beta gm1 CL/gm2 = 0.42 pF. The chosen 4
 - Seen: the first model bench stopped at tt with an input-admittance fit error of 29 %, all of it below about 30 Hz, where the measured admittance had a real part near 0.4 nS.
 - Cause: in the open-loop deck the pseudo-resistors stay across the outputs, as in the channel, and the output swings A times the input, so each pseudo-resistor draws (1 + A)/R from its summing node. With A = 19,900 and R = 50 TOhm that is the 0.4 nS.
 - Fix: the input fit has a third term, a conductance times (1 + A) with A taken from the same sweep. The fit error is now under 0.1 % at every corner, and the conductance that it returns is a second reading of the pseudo-resistor at the channel's operating point, within 1 % of the swept R at each corner (r_loop_tohm beside r0_swept_tohm in the model bench).
+
+## Long model records rang under the trapezoidal rule
+
+- Seen: in the first offset-step records on the model, the differential output rang by about 8 mV once ngspice's steps had grown to seconds, and the -0.3 V step seemed to settle 10 mV away from its level before the step (`make records`).
+- Cause: the trapezoidal rule does not damp the OTA's poles at 100 Hz and 2 MHz when the step is many of their time constants long, so the error of each step survives as a ringing.
+- Fix: every transient deck of the model (model/decks/record_*.sp) runs with `option method=gear`. The ringing is gone, and every step record returns to its level before the step.
+
+## Model outputs passed their fitted limit
+
+- Seen: the offset-step records of `make records` peaked at +-1.88 V at tt, +-1.70 V at ss_cold and +-1.04 V at ff_hot, beyond the limits fitted from the open-loop DC sweep (+-1.80, +-1.62 and +-0.96 V).
+- Cause: the clamp on the first pole state did not scale with a0, so a0 times the large input of a 0.3 V step pushed the state well past the limit, and the outputs followed it.
+- Fix: the clamp is a0 times two exponentials of width 5 mV at +-vsat, so even a0 times a large input moves the state only a few millivolts past the limit. The same records now peak at +-1.79, +-1.62 and +-0.97 V, inside the fitted +-1.80, +-1.62 and +-0.98 V (`make records` and the model bench in `make datasheet`, after the CMFB change).
+
+## ECG record distorted when hot
+
+- Seen: the 10 s ECG record of `make records` misses 50 times its input by 7.27 mV rms (14.5 % of the R wave) at ff_hot, against 0.45 mV at tt and 0.055 mV at ss_cold.
+- Cause: the high-pass corner at ff_hot is 0.75 Hz. That meets its stretch limit of 1 Hz, but it differentiates the slow P and T waves, so the baseline dips by up to 19 mV after each beat.
+- Not fixed: it needs a larger pseudo-resistor R when hot, which is the open pseudo_r row. doc/records.md records the failure.
