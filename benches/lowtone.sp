@@ -49,7 +49,7 @@ Cadcn_small outn_small 0 5p
 set num_threads=1
 save inp_full inn_full outp_full outn_full inp_small inn_small outp_small outn_small
 * 40 s of settling before the 0.4 s window. Only the last 0.5 s is stored, to keep the record small
-tran 100u 40.4 39.9 100u
+tran 1m 40.4 39.9 1m
 set wr_singlescale
 set wr_vecnames
 wrdata lowtone.dat v(inp_full) v(inn_full) v(outp_full) v(outn_full) v(inp_small) v(inn_small) v(outp_small) v(outn_small)

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 TONE_HZ = 200.0
 WINDOW_S = 20e-3  # common period of 50 Hz, 200 Hz and 1 kHz
@@ -24,7 +25,8 @@ LOW_TONE_HZ = 5.0
 LOW_SETTLE_S = 40.0
 LOW_WINDOW_S = 0.4  # two periods
 LOW_GRID_POINTS = 40000  # 10 us grid over the window
-LOW_MAX_STEP_S = 200e-6
+# 200 points a period of the tone; a cubic spline keeps the 10th harmonic within 0.01 % between them
+LOW_MAX_STEP_S = 1e-3
 HARMONICS = range(2, 11)
 
 # STEP
@@ -143,8 +145,10 @@ def last_window(time, settle, window=WINDOW_S, max_step=MAX_STEP_S):
     return start
 
 
-def resample(time, signals, start, window=WINDOW_S, points=GRID_POINTS):
+def resample(time, signals, start, window=WINDOW_S, points=GRID_POINTS, smooth=False):
     grid = start + np.arange(points) * (window / points)
+    if smooth:
+        return grid, [CubicSpline(time, signal)(grid) for signal in signals]
     return grid, [np.interp(grid, time, signal) for signal in signals]
 
 
@@ -190,7 +194,7 @@ def measure_swing(folder, settle):
 def channel_tone(columns, start, channel):
     inp, inn, outp, outn = (columns[f"v({node}_{channel})"] for node in ["inp", "inn", "outp", "outn"])
     grid, (differential_in, differential_out) = resample(
-        columns["time"], [inp - inn, outp - outn], start, LOW_WINDOW_S, LOW_GRID_POINTS
+        columns["time"], [inp - inn, outp - outn], start, LOW_WINDOW_S, LOW_GRID_POINTS, smooth=True
     )
     tone_in = lock_in(grid, differential_in, f"v(inp_{channel}) - v(inn_{channel})", LOW_TONE_HZ)
     tone_out = lock_in(grid, differential_out, f"v(outp_{channel}) - v(outn_{channel})", LOW_TONE_HZ)
@@ -331,13 +335,20 @@ def step_channel(columns, channel):
     if sat_rising.size == 0:
         raise MeasureError(f"sat_{channel} does not rise after the step")
     restore_rising, restore_falling = logic_edges(time, columns[f"v(restore_{channel})"], supply)
+    restore_rising = restore_rising[restore_rising >= edge - BEFORE_GAP_S]
     if restore_rising.size:
         restore_falling = restore_falling[restore_falling > restore_rising[0]]
     if restore_rising.size == 0 or restore_falling.size == 0:
         raise MeasureError(f"restore_{channel} has no pulse")
     start, stop = restore_rising[0], restore_falling[0]
 
+    # The output sits near its old level while the restore holds it, and the channel does not
+    # amplify until the last restore after the step has ended, so the return counts to that release
     settled, returned = return_time(time, output, edge, level)
+    if restore_rising[-1] > restore_falling[-1]:
+        settled, returned = time[-1] - edge, False
+    else:
+        settled = max(settled, restore_falling[-1] - edge)
     label = f"v(outp_{channel}) - v(outn_{channel})"
     release = value_at(time, output, stop + RELEASE_AFTER_S, label) - value_at(time, output, stop - RELEASE_BEFORE_S, label)
     figures = [
@@ -462,6 +473,7 @@ def measure_restore_recover(folder):
         ("sat_rise_ms", sat_rise * 1e3),
         ("restore_delay_ms", (restore_rising[0] - sat_rise) * 1e3),
         ("restore_length_ms", (restore_falling[-1] - restore_rising[0]) * 1e3),
+        ("t_release_ms", (restore_falling[-1] - time[0]) * 1e3),
         ("vsum_end_mv", common[-1] * 1e3),
     ]
     if sat_falling.size:

@@ -15,8 +15,8 @@ from matplotlib.lines import Line2D
 from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import fit  # noqa: E402  the model's return-time rule, so that plot and record agree
-import records as record_rules  # noqa: E402  the step's timing and the ECG reference
+import fit  # noqa: E402  the model's record checks
+import records as record_rules  # noqa: E402  the step's timing and return rule, and the ECG reference
 
 GAIN = 50.0
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -443,8 +443,7 @@ def plot_subhertz(sweeps, run):
 
 def return_time(record):
     try:
-        return fit.return_time(record["time"], record["vod"], STEP_AT_S, RETURN_BAND_V,
-                               since=STEP_AT_S - record_rules.BASELINE_S)
+        return record_rules.time_to_return(record)
     except fit.FitError as error:
         raise PlotError(f"{record.path}: {error}") from None
 
@@ -467,7 +466,7 @@ def plot_offset_step(steps, run):
             if back is None:
                 returns.append(f"{direction} not back")
                 continue
-            returns.append(f"{direction} {seconds_text(back - STEP_AT_S)}")
+            returns.append(f"{direction} {seconds_text(back)}")
         handles.append(Line2D([], [], color=COLOURS[corner], label=f"{corner}: back {', '.join(returns)}"))
 
     handles += [

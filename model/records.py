@@ -198,14 +198,24 @@ def across_range(record, reach):
     return low, high
 
 
-def step_return(record, label, source):
+def time_to_return(record):
+    """Time after the step from which the output stays within the band and the restore has
+    ended, None if the output is not back by the end of the record."""
     settled = fit.return_time(record["time"], record["vod"], STEP_AT_S, RETURN_BAND * FULL_SCALE_V,
                               since=STEP_AT_S - BASELINE_S)
     if settled is None:
+        return None
+    # the channel amplifies again only once the restore after the step has ended
+    release = RESTORE_DELAY_S + RESTORE_S + LOGIC_EDGE_S / 2
+    return max(settled - STEP_AT_S, release)
+
+
+def step_return(record, label, source):
+    settled = time_to_return(record)
+    if settled is None:
         print(f"model/records.py step: the {label} step on the {source} has not returned within "
               f"{RETURN_BAND * FULL_SCALE_V * 1e3:g} mV by {record['time'][-1]:g} s", file=sys.stderr)
-        return None
-    return settled - STEP_AT_S
+    return settled
 
 
 def record_step(run, fields, vdd, corner):

@@ -359,7 +359,7 @@ def test_broken_step_record_fails(tmp_path, case):
 LOW_SETTLE_S = 40.0
 
 
-def lowtone_record(folder, gain_full_db=33.5, gain_small_db=34.0, harmonics=None, stop=40.4, longest=180e-6, drop=None):
+def lowtone_record(folder, gain_full_db=33.5, gain_small_db=34.0, harmonics=None, stop=40.4, longest=0.9e-3, drop=None):
     # Like the deck, the record holds only the end of the run
     time = 39.9 + time_axis(stop - 39.9, seed=11, shortest=20e-6, longest=longest)
     phase = 2 * np.pi * 5 * time + 0.7
@@ -440,7 +440,7 @@ BROKEN_LOWTONE = {
     "garbled number": (lambda folder: garble(lowtone_record(folder)), "line 101: unreadable"),
     "header only": (lambda folder: header_only(folder / "lowtone.dat", LOWTONE_COLUMNS), "no data"),
     "short record": (lambda folder: lowtone_record(folder, stop=40.3), "too short"),
-    "coarse steps": (lambda folder: lowtone_record(folder, longest=300e-6), "time step"),
+    "coarse steps": (lambda folder: lowtone_record(folder, longest=1.5e-3), "time step"),
     "no small tone": (
         lambda folder: lowtone_record(folder, gain_small_db=-np.inf),
         "no 5 Hz tone in v(outp_small) - v(outn_small)",
@@ -473,12 +473,16 @@ def logic(time, rise, fall=np.inf):
     return np.where((time >= rise) & (time < fall), SUPPLY_V, 0.0)
 
 
-def restore_channel(time, sign, level, decay, sat_delay=5e-6, excursion=1.0, release_mv=1.0):
+def restore_channel(time, sign, level, decay, sat_delay=5e-6, excursion=1.0, release_mv=1.0, again=None):
     """One channel of the restore_step record: the output leaves its level at the step, comes
-    back exponentially from the restore's start, and steps by release_mv when it ends."""
+    back exponentially from the restore's start, and steps by release_mv when it ends. A second
+    restore pulse starts at again, if given, and lasts RESTORE_S."""
     sat_rise = STEP_AT_S + sat_delay
     start = sat_rise + DETECT_S
     stop = start + RESTORE_S
+    restore = logic(time, start, stop)
+    if again is not None:
+        restore = np.maximum(restore, logic(time, again, again + RESTORE_S))
     since = time - start
     away = sign * excursion * np.where(since < 0, 1.0, np.exp(-np.maximum(since, 0.0) / decay))
     differential = level + np.where(time < STEP_AT_S, 0.0, away) + np.where(time >= stop, release_mv * 1e-3, 0.0)
@@ -488,24 +492,26 @@ def restore_channel(time, sign, level, decay, sat_delay=5e-6, excursion=1.0, rel
         "outp": 0.6 + differential / 2,
         "outn": 0.6 - differential / 2,
         "sat": logic(time, sat_rise, start + 0.2e-3),
-        "restore": logic(time, start, stop),
+        "restore": restore,
     }
 
 
-def restore_step_record(folder, up_decay=0.2e-3, down_decay=0.4e-3, stop=60e-3, drop=None, **options):
+def restore_step_record(folder, up_decay=0.2e-3, down_decay=0.4e-3, stop=60e-3, drop=None, up_again=None,
+                        **options):
     time = time_axis(stop, seed=5, shortest=2e-6, longest=5e-6)
     columns = {"time": time, "v(vdd)": np.full_like(time, SUPPLY_V)}
-    for channel, sign, decay in (("up", 1.0, up_decay), ("down", -1.0, down_decay)):
-        for node, signal in restore_channel(time, sign, 2e-3, decay, **options).items():
+    for channel, sign, decay, again in (("up", 1.0, up_decay, up_again), ("down", -1.0, down_decay, None)):
+        for node, signal in restore_channel(time, sign, 2e-3, decay, again=again, **options).items():
             columns[f"v({node}_{channel})"] = signal
     columns.pop(drop, None)
     return write_wrdata(folder / "restore_step.dat", columns)
 
 
 def expected_return_ms(decay, excursion=1.0, sat_delay=5e-6):
-    # from the midpoint of the 10 us input edge
+    # from the midpoint of the 10 us input edge, and never before the restore's release
     start = STEP_AT_S + sat_delay + DETECT_S
-    return (start + decay * np.log(excursion / 5e-3) - STEP_AT_S - 5e-6) * 1e3
+    settled = start + decay * np.log(excursion / 5e-3)
+    return (max(settled, start + RESTORE_S) - STEP_AT_S - 5e-6) * 1e3
 
 
 def by_name(figures):
@@ -515,17 +521,42 @@ def by_name(figures):
     return values
 
 
-def test_restore_return_of_each_sign(tmp_path):
+def test_restore_return_counts_to_the_release(tmp_path):
+    # back within the band 1.1 and 2.1 ms after the restore's start, which lasts 5 ms
     restore_step_record(tmp_path)
     values = by_name(measure.measure_restore_step(tmp_path))
-    assert values["t_return_ms"] == pytest.approx([expected_return_ms(0.2e-3), expected_return_ms(0.4e-3)], abs=0.01)
+    assert values["t_return_ms"] == pytest.approx([6.0, 6.0], abs=0.01)
+    assert values["returned"] == [1, 1]
+
+
+def test_restore_return_after_the_release_of_each_sign(tmp_path):
+    # decays that leave the output outside the band when the restore ends
+    restore_step_record(tmp_path, up_decay=1.2e-3, down_decay=1.5e-3, release_mv=0.0)
+    values = by_name(measure.measure_restore_step(tmp_path))
+    assert values["t_return_ms"] == pytest.approx([expected_return_ms(1.2e-3), expected_return_ms(1.5e-3)], abs=0.01)
+    assert values["t_return_ms"][0] > 7.0
     assert values["returned"] == [1, 1]
 
 
 def test_restore_return_in_either_order(tmp_path):
-    restore_step_record(tmp_path, up_decay=0.4e-3, down_decay=0.2e-3)
+    restore_step_record(tmp_path, up_decay=1.5e-3, down_decay=1.2e-3, release_mv=0.0)
     values = by_name(measure.measure_restore_step(tmp_path))
-    assert values["t_return_ms"] == pytest.approx([expected_return_ms(0.4e-3), expected_return_ms(0.2e-3)], abs=0.01)
+    assert values["t_return_ms"] == pytest.approx([expected_return_ms(1.5e-3), expected_return_ms(1.2e-3)], abs=0.01)
+
+
+def test_restore_return_counts_to_a_second_restore(tmp_path):
+    # a second 5 ms restore from 10 ms holds the channel until 15 ms, 14 ms after the step
+    restore_step_record(tmp_path, up_again=10e-3)
+    values = by_name(measure.measure_restore_step(tmp_path))
+    assert values["t_return_ms"] == pytest.approx([14.0 - 0.005, 6.0], abs=0.01)
+    assert values["restore_length_ms"] == pytest.approx([5.0, 5.0], abs=0.01)
+
+
+def test_restore_held_at_the_end_reads_past_the_record(tmp_path):
+    restore_step_record(tmp_path, up_again=58e-3)
+    values = by_name(measure.measure_restore_step(tmp_path))
+    assert values["returned"] == [0, 1]
+    assert values["t_return_ms"][0] == pytest.approx(60.0 - 1.005, abs=0.01)
 
 
 def test_restore_sequence_and_release(tmp_path):
@@ -689,6 +720,7 @@ def test_recover_time_to_650_mv(tmp_path):
     assert values["recovered"] == 1
     assert values["restore_delay_ms"] == pytest.approx(1.0, abs=0.01)
     assert values["restore_length_ms"] == pytest.approx(5.0, abs=0.01)
+    assert values["t_release_ms"] == pytest.approx(6.0, abs=0.01)
 
 
 def test_recover_not_reached_reads_past_the_record(tmp_path):

@@ -32,6 +32,26 @@ def test_restore_follows_the_step():
     assert levels(sequence, [30.99e-3, 31.01e-3, 35.99e-3, 36.01e-3]) == pytest.approx([0, 1.8, 1.8, 0])
 
 
+def step_record(decay):
+    # back from 1 V exponentially from the restore's start, 1 ms after the step
+    time = np.linspace(0.0, 0.1, 100001)
+    start = records.STEP_AT_S + records.RESTORE_DELAY_S
+    away = np.where(time < records.STEP_AT_S, 0.0, 1.0) * np.exp(-np.maximum(time - start, 0.0) / decay)
+    return {"time": time, "vod": 2e-3 + away}
+
+
+def test_step_return_counts_to_the_release():
+    # back within 5 mV 0.5 ms after the restore's start, long before its end
+    assert records.step_return(step_record(0.1e-3), "up", "model") == pytest.approx(6.0005e-3, abs=2e-6)
+
+
+@pytest.mark.parametrize("decay", [1.2e-3, 1.5e-3])
+def test_step_return_after_the_release(decay):
+    expected = records.RESTORE_DELAY_S + decay * np.log(1.0 / (records.RETURN_BAND * records.FULL_SCALE_V))
+    assert expected > 6.5e-3
+    assert records.step_return(step_record(decay), "up", "model") == pytest.approx(expected, abs=2e-6)
+
+
 @pytest.mark.parametrize("offset", [0.3, -0.3])
 def test_electrode_steps_once(offset):
     step = records.electrode_step(offset, 10e-3)
