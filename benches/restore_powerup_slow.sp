@@ -70,6 +70,11 @@ end
 if t_clear < t_on
   let t_clear = t_on
 end
+* sat still high at the end: the logic holds the restore until its limit
+let sat_end = sat_level[length(sat_level) - 1]
+if sat_end > 0
+  let t_clear = t_on + powerup_limit
+end
 let release = t_clear + clear_delay
 if release > t_on + powerup_limit
   let release = t_on + powerup_limit
