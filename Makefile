@@ -58,9 +58,18 @@ CROSS_BENCHES := ac noise dc tran swing loop startup recover pseudores bias step
   restore_step restore_powerup restore_powerup_slow restore_recover
 CROSS_CORNERS := ss_cold_1v98,ff_hot_1v62,ff_hot_1v62_passive_high,ss_cold_1v98_passive_low
 
+# Skew corners (sf and fs at both temperature ends) for the detector, the restore and the loops
+SKEW_BENCHES := satdet restore_step restore_recover restore_powerup restore_powerup_slow loop swing dc
+SKEW_CORNERS := sf_cold,fs_hot,fs_cold,sf_hot
+
+# A missed row ends each run with an error; both runs still write their tables, then the target
+# fails with that status
 crossings: setup layout
-	signoff sim crossings/kurvefront.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j $(JOBS) --out build/signoff/crossings
-	@cat build/signoff/crossings/spec/table.md
+	@status=0; \
+	signoff sim crossings/kurvefront.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j $(JOBS) --out build/signoff/crossings || status=$$?; \
+	signoff sim crossings/kurvefront.toml $(SKEW_BENCHES) --corner $(SKEW_CORNERS) -j $(JOBS) --out build/signoff/skew || status=$$?; \
+	cat build/signoff/crossings/spec/table.md build/signoff/skew/spec/table.md || exit 1; \
+	exit $$status
 
 # 200 fixed-seed mismatch samples of the benches whose rows draw samples
 MISMATCH_SAMPLES := 200
