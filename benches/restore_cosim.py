@@ -119,7 +119,11 @@ def main():
         measure.check_increasing(recover["time"])
         common = (recover["v(xcosim.xchannel.sump)"] + recover["v(xcosim.xchannel.sumn)"]) / 2
         settled, recovered = measure.recover_time(recover["time"], common)
+        _, released = measure.logic_edges(recover["time"], recover["v(restore)"], recover["v(vdd)"])
+        if released.size == 0 or recover["v(restore)"][-1] > recover["v(vdd)"][-1] / 2:
+            raise measure.MeasureError("restore is still high at the end of the recover record")
         figures += [("t_recover_ms", settled * 1e3), ("recovered", int(recovered)),
+                    ("recover_t_release_ms", (released[-1] - recover["time"][0]) * 1e3),
                     ("cpu_s", after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)]
         measure.finite(figures)
     except (measure.MeasureError, bench.fit.FitError) as error:
