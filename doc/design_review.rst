@@ -213,8 +213,28 @@ The plan was reviewed twice before design work, by reading it against the specif
      - high
      - kf_satdet holds sat until the inputs have been back in range for 2.2 to 2.6 ms. sat now stays high 2.13 to 3.60 ms after it rises in restore_step, and kf_restore restores after both steps in co-simulation.
      - ``satdet_hold``; ``restore_step`` (prints ``sat_rise_ms`` and ``sat_fall_ms``); ``restore_return`` (restore_cosim, both signs).
+   * - 41
+     - restore_return and restore_step_return read 1.04 to 1.18 ms, the moment the restore begins and pins the output near its old level. The channel does not amplify until the restore is released about 6 ms after the step.
+     - medium
+     - Each return counts until the last restore after the step has ended and the output stays within 5 mV. The README and the datasheet give the blanking time, T_DETECT plus T_RESTORE (6.0 ms). The limit stays 50 ms.
+     - ``restore_return`` (restore_cosim) and ``restore_step_return`` (restore_step), 6.01 to 6.08 ms; the model's offset-step records; tests of the measurement with a return before and after the release and a second restore.
+   * - 42
+     - lowtone sat at signoff's 30-minute cap (29 minutes of CPU a corner at a 100 us step), so a clean clone's CI on a shared machine ended SIGNOFF FAIL after 36 minutes.
+     - medium
+     - 1 ms step, 200 points a period of the 5 Hz tone, with the window resampled by a cubic spline. Rows, limits and corners unchanged.
+     - The CI run's time in the README; lowtone takes 206 to 261 s a corner, and the longest bench run is restore_cosim at about 6 minutes, each under a third of its cap.
+   * - 43
+     - The output CM at full swing falls to 561 mV at fs, 85 C, 1.98 V; restore_pm is 47.0 deg at ff, 85 C, 1.62 V with high passives; the lock's no_liberty reason said the channel has no logic.
+     - low
+     - The CM dip is traced to the CMFB sense device of the low output leaving saturation; two schematic trials did not cure it without a cost elsewhere, so it is listed. restore_pm holds at the three corners and is recorded at the crossings. The lock's reason is corrected and copied.
+     - ``make crossings`` (skew set) and doc/crossings.md; ``skew_vocm_swing`` in ``signoff/pending``; ``restore_pm`` (locked row).
+   * - 44
+     - At sf, -20 C, 1.62 V the channel never amplifies after power-up: sat stays high, the restore is held to its 40 ms limit, and the summing nodes reach only 234 mV, because the lvt restore device carries about 0.5 nA there.
+     - high
+     - None yet. A stronger restore device would lower restore_pm when hot, so the restore path needs a change. The power-up bench now holds the restore to the 40 ms limit when sat never clears, as the logic does.
+     - ``make crossings`` (skew set) and doc/crossings.md; ``skew_restore_powerup`` in ``signoff/pending``.
 
-Rows 1 to 6 come from the first review of the plan, 7 to 10 from its second review, 11 to 16 from the review of the built channel, 17 to 21 from the review of the plan's second round (pseudo-resistor and layout), 22 to 24 from building and running the model, 25 to 34 from the review of the built channel, its layout and its model, 35 to 39 from the review of the plan's third round (fast restore, its logic and the two-channel top), and 40 from running the restore benches. The restore rows of 25, 35, 36 and 40 read the channel with kf_restore in co-simulation (restore_cosim) and, for the planted faults, the short benches that apply the same sequence from a source. The figures quoted are from the full ``signoff run`` of 2026-12-25 with the extracted core, and from the make targets named.
+Rows 1 to 6 come from the first review of the plan, 7 to 10 from its second review, 11 to 16 from the review of the built channel, 17 to 21 from the review of the plan's second round (pseudo-resistor and layout), 22 to 24 from building and running the model, 25 to 34 from the review of the built channel, its layout and its model, 35 to 39 from the review of the plan's third round (fast restore, its logic and the two-channel top), 40 from running the restore benches, 41 to 43 from the review of the built restore, its detector and CI, and 44 from the skew corners of ``make crossings``. The restore rows of 25, 35, 36 and 40 read the channel with kf_restore in co-simulation (restore_cosim) and, for the planted faults, the short benches that apply the same sequence from a source. The figures quoted are from the full ``signoff run`` of 2026-12-25 with the extracted core, and from the make targets named.
 
 Rows added with the model
 -------------------------

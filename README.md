@@ -1,6 +1,6 @@
 # kurvefront
 
-kurvefront is one channel of a fully differential, capacitively coupled ECG amplifier in SKY130 with a closed-loop gain of 50 (33.98 dB), built to share a noisy 1.8 V rail with a digital core. The electrodes drive 91 pF input capacitors into a PMOS-input two-stage OTA, and 1.8 pF feedback capacitors set the gain by a count of equal MIM units. A diode-connected PMOS pseudo-resistor across each feedback capacitor sets the DC level and a sub-hertz high-pass corner. Beside each pseudo-resistor a restore device ties its summing node to its output while the restore input is high, so the channel comes back from an electrode-offset step or a stuck start in about a millisecond. kf_satdet raises sat when an output saturates or the summing nodes leave their range, and holds it for about 2.5 ms, and the restore logic kf_restore drives restore from sat on a 32.768 kHz clock. A difference-difference CMFB amplifier locks the output common mode to a 0.6 V reference, so supply ripple reaches both halves alike and only mismatch turns it into signal. The core (OTA, CMFB, pseudo-resistors and restore devices) is drawn, and every channel figure below except noise, the pseudo-resistor's R and the kf_satdet rows is simulated with its extracted netlist. kf_bias and kf_satdet are schematics in every run, and Cin and Cf are kit devices with wire estimates. A Verilog-A model, fitted at each corner from block simulations of the extracted core, carries the records too long for transistors. The datasheet for a designer who places the IP is `doc/datasheet.md`.
+kurvefront is one channel of a fully differential, capacitively coupled ECG amplifier in SKY130 with a closed-loop gain of 50 (33.98 dB), built to share a noisy 1.8 V rail with a digital core. The electrodes drive 91 pF input capacitors into a PMOS-input two-stage OTA, and 1.8 pF feedback capacitors set the gain by a count of equal MIM units. A diode-connected PMOS pseudo-resistor across each feedback capacitor sets the DC level and a sub-hertz high-pass corner. Beside each pseudo-resistor a restore device ties its summing node to its output while the restore input is high, so after an electrode-offset step or a stuck start the channel is blanked for about 6 ms (the restore logic's T_DETECT plus T_RESTORE) and then amplifies again from its old output level. kf_satdet raises sat when an output saturates or the summing nodes leave their range, and holds it for about 2.5 ms, and the restore logic kf_restore drives restore from sat on a 32.768 kHz clock. A difference-difference CMFB amplifier locks the output common mode to a 0.6 V reference, so supply ripple reaches both halves alike and only mismatch turns it into signal. The core (OTA, CMFB, pseudo-resistors and restore devices) is drawn, and every channel figure below except noise, the pseudo-resistor's R and the kf_satdet rows is simulated with its extracted netlist. kf_bias and kf_satdet are schematics in every run, and Cin and Cf are kit devices with wire estimates. A Verilog-A model, fitted at each corner from block simulations of the extracted core, carries the records too long for transistors. The datasheet for a designer who places the IP is `doc/datasheet.md`.
 
 ```
              Cin 91 pF        Cf 1.8 pF, pseudo-R and restore device in parallel
@@ -106,7 +106,7 @@ Outside CI:
 
 | command | what it does |
 |---|---|
-| `make crossings` | the benches at the supply and passive crossings of `crossings/kurvefront.toml` (doc/crossings.md) |
+| `make crossings` | the benches at the supply and passive crossings and the skew corners (sf and fs, cold and hot) of `crossings/kurvefront.toml` (doc/crossings.md) |
 | `make mismatch` | the reject bench with 200 fixed-seed samples at tt, summarised by `benches/mismatch.py` (doc/mismatch.md) |
 | `make recovery` | the return of the summing nodes after a start at vdd with restore low, up to 1e5 s, from `long/kurvefront.toml` (doc/recovery.md) |
 | `make layout-plot` | redraws `doc/kf_core_layout.png` from the GDS |
@@ -183,12 +183,12 @@ Every bench feeds each electrode through 51 kOhm in parallel with 47 nF, the ref
 | recover | 5 ms from outputs and summing nodes at vdd | vocm_mv, vsum_end_mv |
 | pseudores | DC on one kf_pseudores | r_tohm, r_pos_tohm and r_neg_tohm (at +-0.25 V), sum_drop_mv |
 | step | 4 mV differential step with a 1 us edge | overshoot_pct, settle_us, step_mv (`benches/measure.py`) |
-| lowtone | 5 Hz tone at +-0.25 V per output and at 2 mVpp, 40 s of settling | gain_small_db, gain_full_db, gain_delta_db, thd_pct (`benches/measure.py`) |
+| lowtone | 5 Hz tone at +-0.25 V per output and at 2 mVpp, 40 s of settling at a 1 ms step, the last 0.4 s resampled by a cubic spline | gain_small_db, gain_full_db, gain_delta_db, thd_pct (`benches/measure.py`) |
 | satdet | kf_satdet with kf_bias: a .ac at idle, then a 65 ms transient in which each output and the summing-node CM ramp through their thresholds and back, then step out of the window and on to a rail, and outp makes a 25 us excursion to 0 V | low_trip_mv, cm_low_mv, cm_high_mv and their release points, response_us, hold_ms, idd_ua, vcm_ua, sum_cap_ff |
-| restore_step | two channels, a +0.3 V and a -0.3 V step of one electrode's offset at 1 ms; a first run finds when sat rises, the second applies the restore 1 ms later for 5 ms; 60 ms | t_return_ms, release_mv, sat_rise_ms, sat_fall_ms (`benches/measure.py`) |
-| restore_powerup, restore_powerup_slow | power-up from 0 V in 10 us and in 10 ms with a 300 mV electrode offset and restore held from power-on; a first run finds when sat falls, the second releases the restore 5 ms later (40 ms after 1.62 V at the latest); 70 ms | t_amplify_ms (1 ms windows with the gain and the summing-node CM in range), t_release_ms, sat_rise_ms, sat_fall_ms (`benches/measure.py`) |
-| restore_recover | the recover start, restore 1 ms after sat rises for 5 ms | t_recover_ms, sat_rise_ms, sat_fall_ms (`benches/measure.py`) |
-| restore_cosim | command `benches/restore_cosim.py`: the channel with kf_restore in ngspice's d_cosim (Icarus), power-up from 0 V with rst_n from a 2 ms power-on delay and the clock starting at 3 ms, a request, a -0.3 V and a +0.3 V electrode step, and the recover start | t_amplify_ms, down_t_return_ms, up_t_return_ms, t_recover_ms, restore_held_before_clock, request_delay_ms, cpu_s |
+| restore_step | two channels, a +0.3 V and a -0.3 V step of one electrode's offset at 1 ms; a first run finds when sat rises, the second applies the restore 1 ms later for 5 ms; 60 ms | t_return_ms (until the restore has ended and the output stays within 5 mV), release_mv, sat_rise_ms, sat_fall_ms (`benches/measure.py`) |
+| restore_powerup, restore_powerup_slow | power-up from 0 V in 10 us and in 10 ms with a 300 mV electrode offset and restore held from power-on; a first run finds when sat falls, the second releases the restore 5 ms later (40 ms after 1.62 V at the latest, and at 40 ms when sat never falls); 70 ms | t_amplify_ms (1 ms windows with the gain and the summing-node CM in range), t_release_ms, sat_rise_ms, sat_fall_ms (`benches/measure.py`) |
+| restore_recover | the recover start, restore 1 ms after sat rises for 5 ms | t_recover_ms, t_release_ms, sat_rise_ms, sat_fall_ms (`benches/measure.py`) |
+| restore_cosim | command `benches/restore_cosim.py`: the channel with kf_restore in ngspice's d_cosim (Icarus), power-up from 0 V with rst_n from a 2 ms power-on delay and the clock starting at 3 ms, a request, a -0.3 V and a +0.3 V electrode step, and the recover start | t_amplify_ms, t_return_ms of each step, t_recover_ms, recover_t_release_ms, restore_held_before_clock, request_delay_ms, cpu_s |
 | logic_tb | command `benches/logic/testbench.sh`: Icarus testbench of kf_restore around a model of each channel's saturation, with small counts and with the product counts | failed_checks |
 | logic_reset | command `benches/logic/reset_test.sh`: random resets with the clock running and stopped, inputs unknown in reset, on the RTL and on a netlist from yosys | unknown_outputs |
 | logic_flow | command `flow/run.sh`: the stock OpenROAD flow for sky130hd on kf_restore, then each corner timed in its own session | violations, setup and hold slack at the slow and fast corners, cell_count, area_um2 |

@@ -122,6 +122,8 @@ kf_restore drives the restore input in the sequence below (section "Restore logi
 
 kf_satdet holds sat high until its inputs have been back in range for 2.2 to 2.6 ms (satdet_hold), because after a +0.3 V step one output comes back above vcm/4 within 17 us at ff_hot while the channel is still far off, and the logic must see sat for 1 ms.
 
+The channel does not amplify while restore is high. After an event that raises sat it is blanked for T_DETECT plus T_RESTORE, 1.04 ms plus 5.00 ms from the clock edge that first sees sat, about 6.0 ms in all, and the return figures below count to the release, when the channel amplifies again within 5 mV of its output before the event.
+
 | figure | limit | typical (tt) | worst (corner) | over the corners | source | bench | run |
 |---|---|---|---|---|---|---|---|
 | return after a -0.3 V and a +0.3 V step of one electrode's offset, within 5 mV of the output before the step, with kf_restore | at most 50 ms | 1.11 to 1.14 ms | 1.18 ms (ss_cold) | 1.08 to 1.18 ms | extracted layout, logic in co-simulation | restore_cosim | signoff run |
@@ -194,7 +196,7 @@ The clock period is 30517.578 ns, the inputs and outputs get 6100 ns of the peri
 
 | item | best figure and reason |
 |---|---|
-| pseudo_r (specification row) | 0.292 TOhm at ff_hot against at least 1.15 TOhm (94.6 at tt, 497 at ss_cold). One p+ diffusion on the summing node, shared by the element and the restore device, is a junction across Cf and sets R when hot. Four attempts are recorded as out of reach (doc/attempts/). The high-pass corner and the noise that the row stands for are met: 0.333 Hz and 2.61 uVrms at ff_hot. |
+| pseudo_r (project row) | 0.292 TOhm at ff_hot against at least 1.15 TOhm (94.6 at tt, 497 at ss_cold). One p+ diffusion on the summing node, shared by the element and the restore device, is a junction across Cf and sets R when hot. Four attempts are recorded as out of reach (doc/attempts/). The high-pass corner and the noise that the row stands for are met: 0.333 Hz and 2.61 uVrms at ff_hot. |
 | impulse_displacement, impulse_slope (stretch rows) | 796 uV and 1711 uV/s at ff_hot against at most 100 uV and 300 uV/s, from the 0.33 Hz corner there; met at tt and ss_cold. |
 | kurvefront_dual, kf_drl | the second channel on the same bias and the driven-right-leg output are not built yet. |
 

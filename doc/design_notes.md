@@ -305,7 +305,31 @@ The restore path had to move the 48.5 pC of a summing node (Cin + Cf over 0.52 V
 
 The counts come from the restore benches (extracted core, `signoff sim signoff/kurvefront.toml restore_step restore_powerup restore_powerup_slow restore_recover --corner tt,ss_cold,ff_hot`, 2026-12-25).
 
-- T_DETECT, 33 cycles (1.0 ms). sat rises within 16 us of a step at every corner and, with the hold of kf_satdet, stays high at least 2.13 ms, so any detection delay up to about 2 ms is seen. 1 ms lets a short excursion that clears by itself (the hold is then 2.2 to 2.6 ms) still be restored, while staying short against the 50 ms of restore_return: the steps return 1.04 to 1.17 ms after the step, nearly all of it this delay.
+- T_DETECT, 33 cycles (1.0 ms). sat rises within 16 us of a step at every corner and, with the hold of kf_satdet, stays high at least 2.13 ms, so any detection delay up to about 2 ms is seen. 1 ms lets a short excursion that clears by itself (the hold is then 2.2 to 2.6 ms) still be restored, while staying short against the 50 ms of restore_return. The channel is blanked from the step until the release, T_DETECT plus T_RESTORE, so the returns read 6.01 to 6.08 ms (full run of 2026-12-25 with the return counted to the release).
 - T_RESTORE, 164 cycles (5.0 ms). The summing nodes are back within 0.2 ms of the restore's start, and the rest lets the electrode network (51 kOhm with 47 nF and Cin, 2.4 ms) settle, which leaves 2 to 4 mV at the output after the release (doc/records.md), inside the 5 mV band. A shorter restore leaves more.
 - T_CLEAR, 164 cycles (5.0 ms), and T_POWERUP, 1311 cycles (40 ms). At ss_cold sat falls 28 to 30 ms after a power-up from 0 V, and the release must come late enough for the summing nodes to pass 500 mV and early enough to amplify within 50 ms; the benches give 37 and 40 ms there. 40 ms caps a start whose sat never clears below the 50 ms limit.
 - T_HOLDOFF, 66 cycles (2.0 ms). After a restore the hold of kf_satdet can keep sat high for up to 2.6 ms after the inputs return; the inputs return within 0.2 ms of the restore's start, so sat is low again long before the restore ends, and 2 ms of hold-off leaves margin against a second restore from the same event.
+
+## The lowtone bench at its time cap
+
+- Seen: a whole CI run on a machine shared with other simulations ended SIGNOFF FAIL, because lowtone had not finished within its 30-minute cap at any corner. Alone it took 29 minutes of CPU at each corner.
+- Cause: the deck forced a 100 us step over the 40.4 s record of two channels, 404,000 steps, ten times finer than the 5 Hz tone needs.
+- Fix: a 1 ms step, 200 points a period of the tone. The measurement resamples the window with a cubic spline instead of straight lines, because straight lines between 1 ms points read a 50 Hz harmonic 0.5 % low, against 0.001 % for the spline (a synthetic record). At ff_hot the bench took 3 min 15 s and read -0.0913 dB and 0.432 % THD, against -0.092 dB and 0.43 % at the 100 us step. In the full run of 2026-12-25 it took 206 to 261 s a corner.
+
+## A return figure that counted the restore's start
+
+- Seen: restore_return and restore_step_return read 1.04 to 1.18 ms, while the channel does not amplify until the restore is released about 6 ms after the step.
+- Cause: the restore pins the output near its level before the step, so the output entered the 5 mV band as soon as the restore began and the figure stopped there.
+- Fix: the restore benches, the co-simulation run and the model's offset-step records count each return until the last restore after the step has ended, and until the output stays within the band after it. The returns now read 6.01 to 6.08 ms, the blanking time T_DETECT plus T_RESTORE and the clock's synchronisation.
+
+## A power-up bench that released a restore the logic would hold
+
+- Seen: at sf, -20 C, 1.62 V the first run of restore_powerup kept sat high for all of its 60 ms, and the second run released the restore 5 ms after the supply came up.
+- Cause: the deck took a failed measure of sat's last fall as sat low from the start, while the restore logic holds the restore to T_POWERUP (40 ms) when sat never clears.
+- Fix: a sat still high at the end of the first run now releases the restore at the 40 ms limit, as the logic does. The channel still never amplifies at that corner, because the restore device lifts the summing nodes only to 234 mV by then (doc/crossings.md).
+
+## Output CM at full swing at the fs corner when hot
+
+- Seen: the swing bench at fs, 85 C, 1.98 V read an output CM of 560.6 mV on the extracted core and 570.0 mV on the schematic (580 to 620 mV).
+- Cause: the CMFB sense device of the low output (0.325 V) has its source at 0.690 V and its drain, cmfb, at 0.634 V, so it leaves saturation. The DDA's transfer loses its symmetry, and since the CM loop holds the DDA's output current, the output CM dips at every peak. The same fault was cured at ff_hot by widening the cmfb loads ("Output CM pulled down at full swing when hot"); at fs the NMOS devices are slow, so cmfb sits 41 mV higher than at ff_hot.
+- Tried on the schematic, not adopted: sense and reference devices of W 6 um (581 mV at fs_hot, but 1.8 times the output CM spread under mismatch), and the cmfb loads and diode twice as wide (591 mV at fs_hot, but 624 mV at fs, -20 C, 1.62 V, which read 621 mV on the schematic and 612 mV on the extracted core before the change). Listed in `signoff/pending` and doc/crossings.md.

@@ -2,12 +2,13 @@
 
 Records too long for the transistor benches run on the Verilog-A model (model/kurvefront.va). Each bench of `long/kurvefront.toml` first fits the model from block simulations of kf_core and the kf_bias schematic at its own corner, exactly as the model bench of CI does, and then runs its record on the fitted model. `make records` runs all of them at tt, ss_cold and ff_hot.
 
-The figures below come from two runs of 2026-12-25 on the extracted kf_core with its restore devices (L 11), kf_bias and kf_satdet as schematics:
+The figures below come from three runs of 2026-12-25 on the extracted kf_core with its restore devices (L 11), kf_bias and kf_satdet as schematics:
 
 | run | command |
 |---|---|
 | records | `make records JOBS=4`, which runs `signoff sim long/kurvefront.toml ecg subhertz offset_step ecg_short --corner tt,ss_cold,ff_hot --out build/signoff/records` |
 | corners | `signoff sim signoff/kurvefront.toml model ecg_short impulse pseudores ac noise dc satdet --corner tt,ss_cold,ff_hot` |
+| offset step | `signoff sim long/kurvefront.toml offset_step --corner tt,ss_cold,ff_hot`, after the return was counted to the restore's release |
 
 The full `signoff run` of the same day gives the same figures for the benches it shares with these runs. The plots are drawn by `make datasheet` and name their own run.
 
@@ -123,16 +124,16 @@ The junction sets R at every corner, so the corner spreads over more than three 
 
 ## Electrode-offset step
 
-The offset_step bench steps the offset of one electrode by +0.3 V and, in a second run, by -0.3 V with a 10 us edge at 10 ms. The restore input follows the logic's sequence through a 1 kOhm driver with 1 us edges. It is high from power-on until 5 ms, and high again from 1 ms after the step (the detection delay after sat, which rises within 0.1 ms) for 5 ms. These are the product defaults of kf_restore (T_DETECT of 33 cycles, 1.04 ms from the clock edge that first sees sat, and T_RESTORE of 164 cycles, 5.00 ms), within one 30.5 us clock period. The model records run for 1 s. At ff_hot the bench runs the same step and sequence on the transistor channel for 40 ms. The return time is the time after the step from which the differential output stays within 5 mV (1 % of the 0.5 V differential full scale) of its mean over the 2 ms before the step.
+The offset_step bench steps the offset of one electrode by +0.3 V and, in a second run, by -0.3 V with a 10 us edge at 10 ms. The restore input follows the logic's sequence through a 1 kOhm driver with 1 us edges. It is high from power-on until 5 ms, and high again from 1 ms after the step (the detection delay after sat, which rises within 0.1 ms) for 5 ms. These are the product defaults of kf_restore (T_DETECT of 33 cycles, 1.04 ms from the clock edge that first sees sat, and T_RESTORE of 164 cycles, 5.00 ms), within one 30.5 us clock period. The model records run for 1 s. At ff_hot the bench runs the same step and sequence on the transistor channel for 40 ms. The return time is the time after the step from which the restore has ended and the differential output stays within 5 mV (1 % of the 0.5 V differential full scale) of its mean over the 2 ms before the step. The figures in the table are from the offset step run.
 
 | corner | return after +0.3 V, model | after -0.3 V, model | transistors, +0.3 V and -0.3 V | output 1 s after the step, +0.3 V and -0.3 V | largest voltage across a pseudo-resistor |
 |---|---|---|---|---|---|
-| tt | 1.049 ms | 1.070 ms | not run | 2.38, -3.26 mV | -1.45 V |
-| ss_cold | 1.095 ms | 1.158 ms | not run | 2.97, -3.89 mV | -1.28 V |
-| ff_hot | 1.035 ms | 1.066 ms | 1.031, 1.070 ms | 0.26, -0.36 mV | -0.76 V |
+| tt | 6.0005 ms | 6.0005 ms | not run | 2.38, -3.26 mV | -1.45 V |
+| ss_cold | 6.0005 ms | 6.0005 ms | not run | 2.97, -3.89 mV | -1.28 V |
+| ff_hot | 6.0005 ms | 6.0005 ms | 6.0005, 6.0005 ms | 0.26, -0.36 mV | -0.76 V |
 
-- Every record returns within 0.16 ms of the start of the restore, at every corner. Without the restore device the same steps took from 0.71 s at ff_hot to 10905 s at ss_cold (an earlier `make records`, before the restore device). The restore device closes the loop around Cf with 1.7 to 18 MOhm, so the output settles with R Cf of 3 to 38 us.
-- At ff_hot the model returns within 5 us of the transistors in both directions.
+- Every return reads the release, 6.0005 ms after the step: the blanking of T_DETECT plus T_RESTORE and half of the 1 us edge. In the records run made before the return was counted to the release, every record was already back in the band within 0.16 ms of the start of the restore (1.035 to 1.158 ms after the step on the model, 1.031 and 1.070 ms on the transistors at ff_hot). Without the restore device the same steps took from 0.71 s at ff_hot to 10905 s at ss_cold (an earlier `make records`, before the restore device). The restore device closes the loop around Cf with 1.7 to 18 MOhm, so the output settles with R Cf of 3 to 38 us.
+- At ff_hot the model came back into the band within 5 us of the transistors in both directions in that earlier run.
 - During the 1 ms of the detection delay the two differ. The transistors' output reaches 1.67 and -1.59 V, the model's stops at its fitted limit of +-0.98 V. Both lie far outside the return band, so the return time does not depend on it.
 - The output is left 2 to 4 mV off after the restore at tt and ss_cold, and under 0.4 mV at ff_hot. The electrode network (51 kOhm with 47 nF and Cin) still settles with 2.4 ms when the restore ends 6 ms after the step, and what follows reaches the output at full gain and leaves only with R Cf (165 s at tt). For this step it stays inside the 5 mV band, but at ss_cold it takes 78 % of the band, and it grows with the step.
 - The records reach -1.45 V across a pseudo-resistor, inside the +-2.0 V (tt), +-1.82 V (ss_cold) and +-2.18 V (ff_hot) that the junction law is fitted to. The step record stops with an error if a record goes past its sweep.

@@ -1,6 +1,6 @@
 # Recovery of the summing nodes
 
-Each pseudo-resistor has a restore device across it: a pfet_01v8_lvt (W 0.42 um, L 11 um) that shares the element's sum-side diffusion in its fb well, so it adds no junction to the summing node. Its gate is restore_gate, which kf_satdet drives from the channel's logic-level restore input. With restore high the device connects each summing node to its output through a few megaohms, and the channel returns from any stuck state in a millisecond or two. With restore low it is off and the channel is the pseudo-resistor channel of the rows, with its sub-hertz high-pass corner.
+Each pseudo-resistor has a restore device across it: a pfet_01v8_lvt (W 0.42 um, L 11 um) that shares the element's sum-side diffusion in its fb well, so it adds no junction to the summing node. Its gate is restore_gate, which kf_satdet drives from the channel's logic-level restore input. With restore high the device connects each summing node to its output through a few megaohms, and the summing nodes are back from any stuck state within a millisecond or two of the restore's start. The channel amplifies again once the restore ends. With restore low it is off and the channel is the pseudo-resistor channel of the rows, with its sub-hertz high-pass corner.
 
 kf_restore drives restore from sat on the 32.768 kHz clock. After a step or a start at vdd the sequence is sat rising, a detection delay of 1 ms (33 cycles), and a restore of 5 ms. At power-up the restore is held from power-on until sat has been low for 5 ms, and for at most 40 ms after the reset is released. kf_satdet holds sat for 2.2 to 2.6 ms after its inputs return, so that a short saturation is still seen. The restore_cosim run holds the channel with kf_restore in co-simulation; the short restore benches apply the same sequence from a source. The figures below are from the full `signoff run signoff/kurvefront.toml` of 2026-12-25 on the extracted core.
 
@@ -15,13 +15,13 @@ kf_restore drives restore from sat on the 32.768 kHz clock. After a step or a st
 | restore_bench_recover | the recover start, sequence from a source | at most 50 ms | 1.39 ms | 2.62 ms | 1.07 ms |
 | restore_pm | phase margin with the restore held high, DM and CM loops | at least 45 deg | 62.1 deg | 66.4 deg | 52.2 deg |
 
-The step returns about 40 to 170 us after the restore starts, 1 ms after sat rises, so the return time is almost all the detection delay. At power-up the time is set by the restore device's current at ss_cold, where it must lift each summing node from 0 V to above kf_satdet's lower trip (about 445 mV) before sat falls, and then the hold and the clear delay pass.
+The output is back within its band 40 to 170 us after the restore starts, 1 ms after sat rises, but the restore pins it there, so each return is counted to the restore's release: the channel is blanked for T_DETECT plus T_RESTORE, about 6 ms, and the return figures are that blanking. At power-up the time is set by the restore device's current at ss_cold, where it must lift each summing node from 0 V to above kf_satdet's lower trip (about 445 mV) before sat falls, and then the hold and the clear delay pass.
 
 ## Sizing the restore device
 
 Three limits set the one size.
 
-- Charge. At power-up a summing node starts at 0 V and must reach the 0.6 V output level, so it moves (Cin + Cf) x 0.52 V = 48.5 pC at ss_cold, where Cin is 102 pF. With fb at the output level and sum near 0 V the device sees Vsg = 0.6 V, and at ss_cold L 11 carries about 1.4 nA there, so the node needs about 30 ms, within the 50 ms of restore_powerup with the sat hold and the 5 ms clear delay.
+- Charge. At power-up a summing node starts at 0 V and must reach the 0.6 V output level, so it moves (Cin + Cf) x 0.52 V = 48.5 pC at ss_cold, where Cin is 102 pF. With fb at the output level and sum near 0 V the device sees Vsg = 0.6 V, and at ss_cold L 11 carries about 1.4 nA there, so the node needs about 30 ms, within the 50 ms of restore_powerup with the sat hold and the 5 ms clear delay. At sf, -20 C, 1.62 V, a skew corner of `make crossings`, the lvt threshold is another 59 mV higher, the device carries about 0.5 nA, and the summing nodes reach only 234 mV by the 40 ms limit of the power-up restore, so the channel never amplifies there (doc/crossings.md).
 - Stability. With restore high the feedback network is Cf in parallel with the device's channel resistance R_on. The feedback factor rises towards 1 below 1/(2 pi R_on (Cin + Cf)) and returns to Cf/(Cin + Cf) above 1/(2 pi R_on Cf). Between the two the loop gain falls at 40 dB a decade, so the crossing must lie above 1/(2 pi R_on Cf). At ff_hot R_on with sum at the output is 1.7 MOhm (model bench), which puts that frequency at 58 kHz, near the 52 kHz crossing of the differential loop, so restore_pm is lowest there.
 - Off state. Held off, the device leaks across the element. Its gate at vdd and its source sharing the element's strip leave R at 0 V set by the junction, 94.6 TOhm at tt and 0.29 TOhm at ff_hot (pseudores bench).
 
