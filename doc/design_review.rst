@@ -222,7 +222,7 @@ The plan was reviewed twice before design work, by reading it against the specif
      - lowtone sat at signoff's 30-minute cap (29 minutes of CPU a corner at a 100 us step), so a clean clone's CI on a shared machine ended SIGNOFF FAIL after 36 minutes.
      - medium
      - 1 ms step, 200 points a period of the 5 Hz tone, with the window resampled by a cubic spline. Rows, limits and corners unchanged.
-     - The CI run's time in the README; lowtone takes 206 to 261 s a corner, and the longest bench run is restore_cosim at about 6 minutes, each under a third of its cap.
+     - The CI run's time in the README: a clean clone's ``bash .ci/run`` took 17 min 11 s on 8 cores, lowtone about 160 to 190 s a corner and restore_cosim, the longest, about 400 s a corner, each under a third of its cap.
    * - 43
      - The output CM at full swing falls to 561 mV at fs, 85 C, 1.98 V; restore_pm is 47.0 deg at ff, 85 C, 1.62 V with high passives; the lock's no_liberty reason said the channel has no logic.
      - low

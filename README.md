@@ -17,7 +17,7 @@ kurvefront is one channel of a fully differential, capacitively coupled ECG ampl
 
 ## Results
 
-The figures are from the full `signoff run signoff/kurvefront.toml` of 2026-12-25 (tt, ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and 85 C). It ends SIGNOFF OPEN: every row is met but pseudo_r, which is listed in `signoff/pending` as out of reach. "Extracted core" means kf_core extracted from its layout (capacitance only), with kf_bias and kf_satdet as schematics and Cin, Cf and their wire estimates as kit devices. signoff labels these rows "met on the schematic", because kf_bias and kf_satdet are not drawn. Mismatch rows take the worst of 20 fixed-seed samples at tt, and their typical figure is the median.
+The figures are from the full `signoff run signoff/kurvefront.toml` of 2026-12-25 (tt, ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and 85 C). It ends SIGNOFF OPEN: every row is met but pseudo_r, which is listed in `signoff/pending` as out of reach, and the two impulse stretch rows, which miss at ff_hot for the same reason and are listed there too. "Extracted core" means kf_core extracted from its layout (capacitance only), with kf_bias and kf_satdet as schematics and Cin, Cf and their wire estimates as kit devices. signoff labels these rows "met on the schematic", because kf_bias and kf_satdet are not drawn. Mismatch rows take the worst of 20 fixed-seed samples at tt, and their typical figure is the median.
 
 | figure | limit | tt | all three corners | source |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The project holds rows of its own:
 | output common mode 5 ms after a start at vdd | 580 to 620 mV | 601.6 mV | 600.3 to 603.4 mV | extracted core, recover |
 | summing-node common mode at idle | 500 to 700 mV | 600.5 mV | 600.0 to 600.5 mV | extracted core, dc |
 | step overshoot | at most 1 % | 0.0 % | 0.0 % | extracted core, step |
-| 5 Hz gain at full swing less gain at 2 mVpp | within 0.2 dB | -0.001 dB | -0.092 dB (ff_hot) | extracted core, lowtone |
+| 5 Hz gain at full swing less gain at 2 mVpp | within 0.2 dB | -0.001 dB | -0.091 dB (ff_hot) | extracted core, lowtone |
 | 5 Hz THD at +-0.25 V per output | at most 1 % | 0.10 % | 0.001 to 0.43 % (ff_hot) | extracted core, lowtone |
 | inversion coefficient of the reference's ratioed pair | at most 0.1 | 0.060 | 0.060 to 0.064 | schematic, bias |
 | pseudo-resistor R at 0 V | at least 1.15 TOhm | 94.6 TOhm | 0.292 (ff_hot, out of reach) to 497 TOhm | schematic, pseudores |
@@ -56,10 +56,10 @@ The project holds rows of its own:
 | model against transistors over one beat, rms | at most 0.2 % of 50 mV | 0.002 % | up to 0.038 % (ff_hot) | model and extracted core, ecg_short |
 | displacement after the 3 mV, 100 ms impulse (stretch) | at most 100 uV | 3.2 uV | 0.30 to 796 uV (ff_hot, missed) | extracted core, impulse |
 | slope after the same impulse (stretch) | at most 300 uV/s | 0.03 uV/s | 0.01 to 1711 uV/s (ff_hot, missed) | extracted core, impulse |
-| return after a -0.3 V and a +0.3 V electrode-offset step, within 5 mV, with kf_restore | at most 50 ms | 1.11 to 1.14 ms | 1.08 to 1.18 ms | extracted core and logic, restore_cosim |
+| return after a -0.3 V and a +0.3 V electrode-offset step, to the restore's release and within 5 mV, with kf_restore | at most 50 ms | 6.06 to 6.08 ms | 6.06 to 6.08 ms | extracted core and logic, restore_cosim |
 | amplifying after power-up from 0 V, with kf_restore | at most 50 ms | 14 ms | 12 to 40 ms | extracted core and logic, restore_cosim |
 | summing-node CM below 650 mV after a start at vdd, with kf_restore | at most 50 ms | 0.39 ms | 0.07 to 1.63 ms | extracted core and logic, restore_cosim |
-| return after a +-0.3 V step, sequence from a source | at most 50 ms | 1.07 to 1.08 ms | 1.04 to 1.16 ms | extracted core, restore_step |
+| return after a +-0.3 V step to the release, sequence from a source | at most 50 ms | 6.01 to 6.02 ms | 6.01 to 6.02 ms | extracted core, restore_step |
 | output step when the restore is released | at most 5 mV | 0.60 mV | 0.39 to 0.71 mV | extracted core, restore_step |
 | amplifying after power-up, sequence from a source, 10 us ramp | at most 50 ms | 14 ms | 12 to 40 ms | extracted core, restore_powerup |
 | the same, 10 ms ramp | at most 50 ms | 8 ms | 8 to 37 ms | extracted core, restore_powerup_slow |
@@ -100,7 +100,7 @@ The sign-off tool `signoff` must be on the PATH, with ngspice, OpenVAF, Magic, N
 | `make` | installs the Python packages it needs into a virtual environment under `build/venv`, draws kf_core, runs every bench at tt and prints the results table |
 | `make test` | installs the same, draws kf_core, runs the pytest tests, then `signoff run` on each configuration in `signoff/` |
 
-`bash .ci/run` is the CI job. It installs what is missing (python3-venv among it, since a Debian system Python refuses pip), calls `make test`, and prints `signoff/pending`. A whole run takes about half an hour on 8 cores, most of it the lowtone bench and the planted faults.
+`bash .ci/run` is the CI job. It installs what is missing (python3-venv among it, since a Debian system Python refuses pip), calls `make test`, and prints `signoff/pending`. A whole run on a clean clone took 17 min 11 s on 8 cores (2026-12-25, with nothing else running), ending SIGNOFF PASS for kf_core and SIGNOFF OPEN for kurvefront. Its longest parts are the co-simulated restore (about 400 s a corner), the planted faults (318 s) and lowtone (160 to 190 s a corner); every bench stays under a third of its time cap.
 
 Outside CI:
 

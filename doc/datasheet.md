@@ -87,7 +87,7 @@ The run column names the run that made each figure. `signoff run` is the full `s
 | pseudo-resistor R at 0 V | at least 1.15 TOhm | 94.6 TOhm | 0.292 TOhm (ff_hot), missed | 0.292 to 497 TOhm | schematic | pseudores | signoff run |
 | inversion coefficient of the reference's ratioed pair | at most 0.1 | 0.060 | 0.064 (ss_cold) | 0.060 to 0.064 | schematic | bias | signoff run |
 | overshoot after a 4 mV step | at most 1 % | 0.0001 % | 0.0001 % (tt) | 0 to 0.0001 % | extracted layout | step | signoff run |
-| 5 Hz gain at +-0.25 V per output less the gain at 2 mVpp | within 0.2 dB | -0.001 dB | -0.092 dB (ff_hot) | -0.092 to -0.000 dB | extracted layout | lowtone | signoff run |
+| 5 Hz gain at +-0.25 V per output less the gain at 2 mVpp | within 0.2 dB | -0.001 dB | -0.091 dB (ff_hot) | -0.091 to -0.000 dB | extracted layout | lowtone | signoff run |
 | 5 Hz THD at +-0.25 V per output | at most 1 % | 0.10 % | 0.43 % (ff_hot) | 0.001 to 0.43 % | extracted layout | lowtone | signoff run |
 | displacement after a 3 mV, 100 ms impulse, referred to the input (stretch) | at most 100 uV | 3.2 uV | 796 uV (ff_hot), missed | 0.30 to 796 uV | extracted layout | impulse | signoff run |
 | slope after the same impulse (stretch) | at most 300 uV/s | 0.03 uV/s | 1711 uV/s (ff_hot), missed | 0.01 to 1711 uV/s | extracted layout | impulse | signoff run |
@@ -126,11 +126,11 @@ The channel does not amplify while restore is high. After an event that raises s
 
 | figure | limit | typical (tt) | worst (corner) | over the corners | source | bench | run |
 |---|---|---|---|---|---|---|---|
-| return after a -0.3 V and a +0.3 V step of one electrode's offset, within 5 mV of the output before the step, with kf_restore | at most 50 ms | 1.11 to 1.14 ms | 1.18 ms (ss_cold) | 1.08 to 1.18 ms | extracted layout, logic in co-simulation | restore_cosim | signoff run |
+| return after a -0.3 V and a +0.3 V step of one electrode's offset, to the restore's release and within 5 mV of the output before the step, with kf_restore | at most 50 ms | 6.06 to 6.08 ms | 6.08 ms (each corner) | 6.06 to 6.08 ms | extracted layout, logic in co-simulation | restore_cosim | signoff run |
 | amplifying after power-up from 0 V in 10 us, 300 mV electrode offset, rst_n after 2 ms and the clock after 3 ms, with kf_restore | at most 50 ms | 14 ms | 40 ms (ss_cold) | 12 to 40 ms | extracted layout, logic in co-simulation | restore_cosim | signoff run |
 | summing-node CM below 650 mV after a start at vdd, with kf_restore | at most 50 ms | 0.39 ms | 1.63 ms (ss_cold) | 0.07 to 1.63 ms | extracted layout, logic in co-simulation | restore_cosim | signoff run |
 | restore high from the supply reaching 1.62 V until the clock starts | held | held | held | held at every corner | extracted layout, logic in co-simulation | restore_cosim | signoff run |
-| return after a +-0.3 V step, sequence from a source | at most 50 ms | 1.07 to 1.08 ms | 1.16 ms (ss_cold) | 1.04 to 1.16 ms | extracted layout | restore_step | signoff run |
+| return after a +-0.3 V step to the release, sequence from a source | at most 50 ms | 6.01 to 6.02 ms | 6.02 ms (tt) | 6.01 to 6.02 ms | extracted layout | restore_step | signoff run |
 | output step when the restore is released | at most 5 mV | 0.60 mV | 0.71 mV (ss_cold) | 0.39 to 0.71 mV | extracted layout | restore_step | signoff run |
 | amplifying after power-up, sequence from a source, 10 us ramp | at most 50 ms | 14 ms | 40 ms (ss_cold) | 12 to 40 ms | extracted layout | restore_powerup | signoff run |
 | the same with a 10 ms ramp | at most 50 ms | 8 ms | 37 ms (ss_cold) | 8 to 37 ms | extracted layout | restore_powerup_slow | signoff run |

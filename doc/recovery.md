@@ -6,16 +6,16 @@ kf_restore drives restore from sat on the 32.768 kHz clock. After a step or a st
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| restore_return | back within 5 mV of the output before a -0.3 V and a +0.3 V step of one electrode's offset, with kf_restore | at most 50 ms | 1.11 to 1.14 ms | 1.18 ms | 1.08 to 1.13 ms |
+| restore_return | released and back within 5 mV of the output before a -0.3 V and a +0.3 V step of one electrode's offset, with kf_restore | at most 50 ms | 6.06 to 6.08 ms | 6.06 to 6.08 ms | 6.06 to 6.08 ms |
 | restore_powerup | amplifying after the supply reaches 1.62 V, 10 us ramp, rst_n after 2 ms and the clock after 3 ms, with kf_restore | at most 50 ms | 14 ms | 40 ms | 12 ms |
 | restore_recover | summing-node CM below 650 mV after a start at vdd, with kf_restore | at most 50 ms | 0.39 ms | 1.63 ms | 0.07 ms |
-| restore_step_return | the same steps, sequence from a source | at most 50 ms | 1.07 to 1.08 ms | 1.14 to 1.16 ms | 1.04 to 1.08 ms |
+| restore_step_return | the same steps, sequence from a source | at most 50 ms | 6.015 ms | 6.013 to 6.015 ms | 6.014 ms |
 | restore_release | output step when the restore is released | at most 5 mV | 0.60 mV | 0.71 mV | 0.48 mV |
 | restore_bench_powerup, restore_powerup_slow | amplifying after power-up with 10 us and 10 ms ramps, sequence from a source | at most 50 ms | 14, 8 ms | 40, 37 ms | 12, 9 ms |
 | restore_bench_recover | the recover start, sequence from a source | at most 50 ms | 1.39 ms | 2.62 ms | 1.07 ms |
 | restore_pm | phase margin with the restore held high, DM and CM loops | at least 45 deg | 62.1 deg | 66.4 deg | 52.2 deg |
 
-The output is back within its band 40 to 170 us after the restore starts, 1 ms after sat rises, but the restore pins it there, so each return is counted to the restore's release: the channel is blanked for T_DETECT plus T_RESTORE, about 6 ms, and the return figures are that blanking. At power-up the time is set by the restore device's current at ss_cold, where it must lift each summing node from 0 V to above kf_satdet's lower trip (about 445 mV) before sat falls, and then the hold and the clear delay pass.
+The output is back within its band 40 to 170 us after the restore starts, 1 ms after sat rises, but the restore pins it there, so each return is counted to the restore's release: the channel is blanked for T_DETECT plus T_RESTORE, about 6 ms, and the return figures are that blanking. In co-simulation the release falls on an edge of the 32.768 kHz clock, and the synchroniser and the clock's phase at the step add 0.06 to 0.08 ms to the 6.0 ms, so the two steps read 6.0627 and 6.0847 ms at each corner; with the sequence from a source they read 6.013 to 6.016 ms. At power-up the time is set by the restore device's current at ss_cold, where it must lift each summing node from 0 V to above kf_satdet's lower trip (about 445 mV) before sat falls, and then the hold and the clear delay pass.
 
 ## Sizing the restore device
 
