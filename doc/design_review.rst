@@ -233,6 +233,11 @@ The plan was reviewed twice before design work, by reading it against the specif
      - high
      - None yet. A stronger restore device would lower restore_pm when hot, so the restore path needs a change. The power-up bench now holds the restore to the 40 ms limit when sat never clears, as the logic does.
      - ``make crossings`` (skew set) and doc/crossings.md; ``skew_restore_powerup`` in ``signoff/pending``.
+   * - 45
+     - Documents overstated: at 85 C +0.3 V steps with 1 us edges can leave sat low; full-swing 5 Hz THD at 85 C needs 40 s; crossed passives move sat's hold.
+     - medium
+     - Datasheet and README say so.
+     - No row.
 
 Rows 1 to 6 come from the first review of the plan, 7 to 10 from its second review, 11 to 16 from the review of the built channel, 17 to 21 from the review of the plan's second round (pseudo-resistor and layout), 22 to 24 from building and running the model, 25 to 34 from the review of the built channel, its layout and its model, 35 to 39 from the review of the plan's third round (fast restore, its logic and the two-channel top), 40 from running the restore benches, 41 to 43 from the review of the built restore, its detector and CI, and 44 from the skew corners of ``make crossings``. The restore rows of 25, 35, 36 and 40 read the channel with kf_restore in co-simulation (restore_cosim) and, for the planted faults, the short benches that apply the same sequence from a source. The figures quoted are from the full ``signoff run`` of 2026-12-25 with the extracted core, and from the make targets named.
 

@@ -1,6 +1,6 @@
 # kurvefront
 
-kurvefront is one channel of a fully differential, capacitively coupled ECG amplifier in SKY130 with a closed-loop gain of 50 (33.98 dB), built to share a noisy 1.8 V rail with a digital core. The electrodes drive 91 pF input capacitors into a PMOS-input two-stage OTA, and 1.8 pF feedback capacitors set the gain by a count of equal MIM units. A diode-connected PMOS pseudo-resistor across each feedback capacitor sets the DC level and a sub-hertz high-pass corner. Beside each pseudo-resistor a restore device ties its summing node to its output while the restore input is high, so after an electrode-offset step or a stuck start the channel is blanked for about 6 ms (the restore logic's T_DETECT plus T_RESTORE) and then amplifies again from its old output level. kf_satdet raises sat when an output saturates or the summing nodes leave their range, and holds it for about 2.5 ms, and the restore logic kf_restore drives restore from sat on a 32.768 kHz clock. A difference-difference CMFB amplifier locks the output common mode to a 0.6 V reference, so supply ripple reaches both halves alike and only mismatch turns it into signal. The core (OTA, CMFB, pseudo-resistors and restore devices) is drawn, and every channel figure below except noise, the pseudo-resistor's R and the kf_satdet rows is simulated with its extracted netlist. kf_bias and kf_satdet are schematics in every run, and Cin and Cf are kit devices with wire estimates. A Verilog-A model, fitted at each corner from block simulations of the extracted core, carries the records too long for transistors. The datasheet for a designer who places the IP is `doc/datasheet.md`.
+kurvefront is one channel of a fully differential, capacitively coupled ECG amplifier in SKY130 with a closed-loop gain of 50 (33.98 dB), built to share a noisy 1.8 V rail with a digital core. The electrodes drive 91 pF input capacitors into a PMOS-input two-stage OTA, and 1.8 pF feedback capacitors set the gain by a count of equal MIM units. A diode-connected PMOS pseudo-resistor across each feedback capacitor sets the DC level and a sub-hertz high-pass corner. Beside each pseudo-resistor a restore device ties its summing node to its output while the restore input is high, so after an electrode-offset step with a 10 us edge or a stuck start the channel is blanked for about 6 ms (the restore logic's T_DETECT plus T_RESTORE) and then amplifies again from its old output level. At 85 C a +0.3 V step with a 1 us edge can leave sat low, so no restore follows and the channel returns through the pseudo-resistors. kf_satdet raises sat when an output saturates or the summing nodes leave their range, and holds it for about 2.5 ms, and the restore logic kf_restore drives restore from sat on a 32.768 kHz clock. A difference-difference CMFB amplifier locks the output common mode to a 0.6 V reference, so supply ripple reaches both halves alike and only mismatch turns it into signal. The core (OTA, CMFB, pseudo-resistors and restore devices) is drawn, and every channel figure below except noise, the pseudo-resistor's R and the kf_satdet rows is simulated with its extracted netlist. kf_bias and kf_satdet are schematics in every run, and Cin and Cf are kit devices with wire estimates. A Verilog-A model, fitted at each corner from block simulations of the extracted core, carries the records too long for transistors. The datasheet for a designer who places the IP is `doc/datasheet.md`.
 
 ```
              Cin 91 pF        Cf 1.8 pF, pseudo-R and restore device in parallel
@@ -47,8 +47,8 @@ The project holds rows of its own:
 | output common mode 5 ms after a start at vdd | 580 to 620 mV | 601.6 mV | 600.3 to 603.4 mV | extracted core, recover |
 | summing-node common mode at idle | 500 to 700 mV | 600.5 mV | 600.0 to 600.5 mV | extracted core, dc |
 | step overshoot | at most 1 % | 0.0 % | 0.0 % | extracted core, step |
-| 5 Hz gain at full swing less gain at 2 mVpp | within 0.2 dB | -0.001 dB | -0.091 dB (ff_hot) | extracted core, lowtone |
-| 5 Hz THD at +-0.25 V per output | at most 1 % | 0.10 % | 0.001 to 0.43 % (ff_hot) | extracted core, lowtone |
+| 5 Hz gain at full swing less gain at 2 mVpp, after 40 s of a steady tone | within 0.2 dB | -0.001 dB | -0.091 dB (ff_hot) | extracted core, lowtone |
+| 5 Hz THD at +-0.25 V per output, after 40 s of a steady tone | at most 1 % | 0.10 % | 0.001 to 0.43 % (ff_hot) | extracted core, lowtone |
 | inversion coefficient of the reference's ratioed pair | at most 0.1 | 0.060 | 0.060 to 0.064 | schematic, bias |
 | pseudo-resistor R at 0 V | at least 1.15 TOhm | 94.6 TOhm | 0.292 (ff_hot, out of reach) to 497 TOhm | schematic, pseudores |
 | gain of the Verilog-A model at 200 Hz | 33.5 to 34.3 dB | 33.94 dB | 33.93 to 33.94 dB | model, model |
@@ -56,10 +56,10 @@ The project holds rows of its own:
 | model against transistors over one beat, rms | at most 0.2 % of 50 mV | 0.002 % | up to 0.038 % (ff_hot) | model and extracted core, ecg_short |
 | displacement after the 3 mV, 100 ms impulse (stretch) | at most 100 uV | 3.2 uV | 0.30 to 796 uV (ff_hot, missed) | extracted core, impulse |
 | slope after the same impulse (stretch) | at most 300 uV/s | 0.03 uV/s | 0.01 to 1711 uV/s (ff_hot, missed) | extracted core, impulse |
-| return after a -0.3 V and a +0.3 V electrode-offset step, to the restore's release and within 5 mV, with kf_restore | at most 50 ms | 6.06 to 6.08 ms | 6.06 to 6.08 ms | extracted core and logic, restore_cosim |
+| return after a -0.3 V and a +0.3 V electrode-offset step with a 10 us edge, to the restore's release and within 5 mV, with kf_restore | at most 50 ms | 6.06 to 6.08 ms | 6.06 to 6.08 ms | extracted core and logic, restore_cosim |
 | amplifying after power-up from 0 V, with kf_restore | at most 50 ms | 14 ms | 12 to 40 ms | extracted core and logic, restore_cosim |
 | summing-node CM below 650 mV after a start at vdd, with kf_restore | at most 50 ms | 0.39 ms | 0.07 to 1.63 ms | extracted core and logic, restore_cosim |
-| return after a +-0.3 V step to the release, sequence from a source | at most 50 ms | 6.01 to 6.02 ms | 6.01 to 6.02 ms | extracted core, restore_step |
+| return after a +-0.3 V step with a 10 us edge to the release, sequence from a source | at most 50 ms | 6.01 to 6.02 ms | 6.01 to 6.02 ms | extracted core, restore_step |
 | output step when the restore is released | at most 5 mV | 0.60 mV | 0.39 to 0.71 mV | extracted core, restore_step |
 | amplifying after power-up, sequence from a source, 10 us ramp | at most 50 ms | 14 ms | 12 to 40 ms | extracted core, restore_powerup |
 | the same, 10 ms ramp | at most 50 ms | 8 ms | 8 to 37 ms | extracted core, restore_powerup_slow |
@@ -124,7 +124,7 @@ Outside CI:
 | kf_bias | `cells/kf_bias.spice` | beta multiplier with N = 8 in weak inversion, the ratioed pair's bulks on their sources (p-well over deep n-well), a res_high_po resistor, start-up latch, vbp and vbn with decoupling |
 | kf_ota | `cells/kf_ota.spice` | stage 1, stage 2 and CMFB |
 | kf_core | `cells/kf_core.spice` | kf_ota and the two pseudo-resistors with their restore devices; the drawn cell |
-| kf_satdet | `cells/kf_satdet.spice` | vcm divider (four 2 MOhm units), a low-side detector on each output at vcm/4, the summing-node CM window at 3vcm/4 and 5vcm/4 (a comparator and a degenerated difference-difference comparator), their NAND with hysteresis, a hold that keeps sat high 2.2 to 2.6 ms after the last detection (1 nA from vbp into 3.6 pF of MIM), and the logic-level input buffer for restore |
+| kf_satdet | `cells/kf_satdet.spice` | vcm divider (four 2 MOhm units), a low-side detector on each output at vcm/4, the summing-node CM window at 3vcm/4 and 5vcm/4 (a comparator and a degenerated difference-difference comparator), their NAND with hysteresis, a hold that keeps sat high 2.2 to 2.6 ms after the last detection at the sign-off corners (1 nA from vbp into 3.6 pF of MIM), and the logic-level input buffer for restore |
 | kf_channel | `cells/kf_channel.spice` | kf_core, kf_satdet and kf_capnet: Cin (50 units of 30 um x 30 um), Cf (1 unit) and their wire estimates |
 | kurvefront | `cells/kurvefront.spice` | kf_bias and one kf_channel |
 | kf_restore | `rtl/kf_restore.sv` | restore logic on the 32.768 kHz clock, one restore line and one sat input per channel: restore held from reset until each channel's sat has been low for 5 ms (40 ms at most), automatic restores of 5 ms after 1 ms of sat with a 2 ms hold-off, and a request that restores every channel; 329 sky130hd cells, 3664.8 um2 in the stock OpenROAD flow |
@@ -138,7 +138,7 @@ Outside CI:
 | outp, outn | output | 0.6 V common mode | ADC, 5 pF each |
 | vcm | input | 0.6 V | output common-mode reference, drives CMFB gates and kf_satdet's 8 MOhm divider (0.075 uA at tt) |
 | restore | input | logic, vdd | high connects each summing node to its output through the restore device |
-| sat | output | logic, vdd | rises within 30 us once an output is below vcm/4 or the summing-node CM is outside 3vcm/4 to 5vcm/4 (about 25 mV of hysteresis), and stays high until these conditions have been gone for 2.2 to 2.6 ms |
+| sat | output | logic, vdd | rises within 30 us once an output is below vcm/4 or the summing-node CM is outside 3vcm/4 to 5vcm/4 (about 25 mV of hysteresis), and stays high until these conditions have been gone for 2.2 to 2.6 ms at the sign-off corners; logic may rely on 1.3 ms, the lower limit of satdet_hold |
 | vdd | supply | 1.62 to 1.98 V | shared with the digital core |
 | vss | ground | 0 V | |
 
@@ -185,10 +185,10 @@ Every bench feeds each electrode through 51 kOhm in parallel with 47 nF, the ref
 | step | 4 mV differential step with a 1 us edge | overshoot_pct, settle_us, step_mv (`benches/measure.py`) |
 | lowtone | 5 Hz tone at +-0.25 V per output and at 2 mVpp, 40 s of settling at a 1 ms step, the last 0.4 s resampled by a cubic spline | gain_small_db, gain_full_db, gain_delta_db, thd_pct (`benches/measure.py`) |
 | satdet | kf_satdet with kf_bias: a .ac at idle, then a 65 ms transient in which each output and the summing-node CM ramp through their thresholds and back, then step out of the window and on to a rail, and outp makes a 25 us excursion to 0 V | low_trip_mv, cm_low_mv, cm_high_mv and their release points, response_us, hold_ms, idd_ua, vcm_ua, sum_cap_ff |
-| restore_step | two channels, a +0.3 V and a -0.3 V step of one electrode's offset at 1 ms; a first run finds when sat rises, the second applies the restore 1 ms later for 5 ms; 60 ms | t_return_ms (until the restore has ended and the output stays within 5 mV), release_mv, sat_rise_ms, sat_fall_ms (`benches/measure.py`) |
+| restore_step | two channels, a +0.3 V and a -0.3 V step of one electrode's offset at 1 ms with a 10 us edge; a first run finds when sat rises, the second applies the restore 1 ms later for 5 ms; 60 ms | t_return_ms (until the restore has ended and the output stays within 5 mV), release_mv, sat_rise_ms, sat_fall_ms (`benches/measure.py`) |
 | restore_powerup, restore_powerup_slow | power-up from 0 V in 10 us and in 10 ms with a 300 mV electrode offset and restore held from power-on; a first run finds when sat falls, the second releases the restore 5 ms later (40 ms after 1.62 V at the latest, and at 40 ms when sat never falls); 70 ms | t_amplify_ms (1 ms windows with the gain and the summing-node CM in range), t_release_ms, sat_rise_ms, sat_fall_ms (`benches/measure.py`) |
 | restore_recover | the recover start, restore 1 ms after sat rises for 5 ms | t_recover_ms, t_release_ms, sat_rise_ms, sat_fall_ms (`benches/measure.py`) |
-| restore_cosim | command `benches/restore_cosim.py`: the channel with kf_restore in ngspice's d_cosim (Icarus), power-up from 0 V with rst_n from a 2 ms power-on delay and the clock starting at 3 ms, a request, a -0.3 V and a +0.3 V electrode step, and the recover start | t_amplify_ms, t_return_ms of each step, t_recover_ms, recover_t_release_ms, restore_held_before_clock, request_delay_ms, cpu_s |
+| restore_cosim | command `benches/restore_cosim.py`: the channel with kf_restore in ngspice's d_cosim (Icarus), power-up from 0 V with rst_n from a 2 ms power-on delay and the clock starting at 3 ms, a request, a -0.3 V and a +0.3 V electrode step with 10 us edges, and the recover start | t_amplify_ms, t_return_ms of each step, t_recover_ms, recover_t_release_ms, restore_held_before_clock, request_delay_ms, cpu_s |
 | logic_tb | command `benches/logic/testbench.sh`: Icarus testbench of kf_restore around a model of each channel's saturation, with small counts and with the product counts | failed_checks |
 | logic_reset | command `benches/logic/reset_test.sh`: random resets with the clock running and stopped, inputs unknown in reset, on the RTL and on a netlist from yosys | unknown_outputs |
 | logic_flow | command `flow/run.sh`: the stock OpenROAD flow for sky130hd on kf_restore, then each corner timed in its own session | violations, setup and hold slack at the slow and fast corners, cell_count, area_um2 |

@@ -31,8 +31,8 @@ The figures below are from `make crossings` on 2026-12-25, with the extracted co
 | reference current | 0.77 uA | 1.34 uA | 1.00 uA | 1.03 uA |
 | inversion coefficient of the ratioed pair | 0.066 | 0.061 | 0.053 | 0.077 |
 | step overshoot, 1 % settling | 0.0 %, 24.5 us | 0.0 %, 14.2 us | 0.0 %, 23.3 us | 0.0 %, 14.7 us |
-| 5 Hz full-swing gain less small-signal gain | -0.000 dB | -0.092 dB | -0.078 dB | -0.000 dB |
-| 5 Hz THD at +-0.25 V per output | 0.001 % | 0.43 % | 0.37 % | 0.002 % |
+| 5 Hz full-swing gain less small-signal gain, after 40 s of a steady tone | -0.000 dB | -0.092 dB | -0.078 dB | -0.000 dB |
+| 5 Hz THD at +-0.25 V per output, after 40 s of a steady tone | 0.001 % | 0.43 % | 0.37 % | 0.002 % |
 | pseudo-resistor R at 0 V | 497 TOhm | 0.292 TOhm | 0.292 TOhm | 497 TOhm |
 | return after a +-0.3 V electrode step, to the release | 6.01 ms | 6.01 ms | 6.02 ms | 6.01 ms |
 | output step at the release | 0.53 to 0.70 mV | 0.39 to 0.48 mV | 0.49 to 0.61 mV | 0.42 to 0.55 mV |

@@ -30,11 +30,11 @@ A restore device across each pseudo-resistor ties the summing node to its output
 
 | pin | direction | range | notes |
 |---|---|---|---|
-| inp, inn | input | AC coupled; run with 0 V and +-0.3 V of electrode offset | electrodes; 91 pF each to the summing nodes. Tested with a 300 mV electrode offset, +-0.3 V offset steps, 20 mVpp of 50 Hz common mode, and up to 20 mVpp differential |
-| outp, outn | output | 0.6 V common mode, +-0.25 V each for THD under 1 % | drives 5 pF each; +-0.25 V on each output is +-10 mV of differential input |
+| inp, inn | input | AC coupled; run with 0 V and +-0.3 V of electrode offset | electrodes; 91 pF each to the summing nodes. Tested with a 300 mV electrode offset, +-0.3 V offset steps with a 10 us edge, 20 mVpp of 50 Hz common mode, and up to 20 mVpp differential |
+| outp, outn | output | 0.6 V common mode, +-0.25 V each | drives 5 pF each; +-0.25 V on each output is +-10 mV of differential input. A 5 Hz tone at +-0.25 V keeps THD under 1 % at 27 C and below; at 85 C only after about 40 s of a steady tone (7.3 % after 1.2 s at ff_hot in an early 40 s lowtone run; design notes, "Low-frequency tone needs a long settling time") |
 | vcm | input | 0.6 V, through up to 10 kOhm | CMFB gates and kf_satdet's 8 MOhm divider, 0.070 to 0.083 uA |
 | restore | input | logic level of vdd, high above vdd/2 | high ties each summing node to its output; driven by kf_restore, low in normal operation |
-| sat | output | logic level of vdd | high while an output is below vcm/4 or the summing-node CM is outside 3vcm/4 to 5vcm/4, and for 2.2 to 2.6 ms after; drives a CMOS gate such as kf_restore's sat input |
+| sat | output | logic level of vdd | high while an output is below vcm/4 or the summing-node CM is outside 3vcm/4 to 5vcm/4, and for 2.2 to 2.6 ms after at the three sign-off corners. Resistors and capacitors at the end opposite to the transistors move this hold, so logic reading sat can rely only on 1.3 ms, the lower limit of satdet_hold. At 85 C a +0.3 V electrode step with a 1 us edge can leave sat low (section "Restore"). Drives a CMOS gate such as kf_restore's sat input |
 | vdd | supply | 1.62 to 1.98 V | 19.2 uA at 1.8 V and 27 C |
 | vss | ground | 0 V | |
 
@@ -87,8 +87,8 @@ The run column names the run that made each figure. `signoff run` is the full `s
 | pseudo-resistor R at 0 V | at least 1.15 TOhm | 94.6 TOhm | 0.292 TOhm (ff_hot), missed | 0.292 to 497 TOhm | schematic | pseudores | signoff run |
 | inversion coefficient of the reference's ratioed pair | at most 0.1 | 0.060 | 0.064 (ss_cold) | 0.060 to 0.064 | schematic | bias | signoff run |
 | overshoot after a 4 mV step | at most 1 % | 0.0001 % | 0.0001 % (tt) | 0 to 0.0001 % | extracted layout | step | signoff run |
-| 5 Hz gain at +-0.25 V per output less the gain at 2 mVpp | within 0.2 dB | -0.001 dB | -0.091 dB (ff_hot) | -0.091 to -0.000 dB | extracted layout | lowtone | signoff run |
-| 5 Hz THD at +-0.25 V per output | at most 1 % | 0.10 % | 0.43 % (ff_hot) | 0.001 to 0.43 % | extracted layout | lowtone | signoff run |
+| 5 Hz gain at +-0.25 V per output less the gain at 2 mVpp, after 40 s of a steady tone | within 0.2 dB | -0.001 dB | -0.091 dB (ff_hot) | -0.091 to -0.000 dB | extracted layout | lowtone | signoff run |
+| 5 Hz THD at +-0.25 V per output, after 40 s of a steady tone | at most 1 % | 0.10 % | 0.43 % (ff_hot) | 0.001 to 0.43 % | extracted layout | lowtone | signoff run |
 | displacement after a 3 mV, 100 ms impulse, referred to the input (stretch) | at most 100 uV | 3.2 uV | 796 uV (ff_hot), missed | 0.30 to 796 uV | extracted layout | impulse | signoff run |
 | slope after the same impulse (stretch) | at most 300 uV/s | 0.03 uV/s | 1711 uV/s (ff_hot), missed | 0.01 to 1711 uV/s | extracted layout | impulse | signoff run |
 | area of the drawn core | at most 40,000 um2 | 26,562 um2 | | | extracted layout | DRC, LVS | signoff run signoff/kf_core.toml |
@@ -120,17 +120,17 @@ kf_restore drives the restore input in the sequence below (section "Restore logi
 | sat high for 1 ms in operation | high for 5 ms, then 2 ms of hold-off before sat is watched again |
 | request | high for 5 ms on every channel |
 
-kf_satdet holds sat high until its inputs have been back in range for 2.2 to 2.6 ms (satdet_hold), because after a +0.3 V step one output comes back above vcm/4 within 17 us at ff_hot while the channel is still far off, and the logic must see sat for 1 ms.
+kf_satdet holds sat high after its inputs are back in range (satdet_hold, 2.2 to 2.6 ms at the three sign-off corners), because after a +0.3 V step one output comes back above vcm/4 within 17 us at ff_hot while the channel is still far off, and the logic must see sat for 1 ms.
 
 The channel does not amplify while restore is high. After an event that raises sat it is blanked for T_DETECT plus T_RESTORE, 1.04 ms plus 5.00 ms from the clock edge that first sees sat, about 6.0 ms in all, and the return figures below count to the release, when the channel amplifies again within 5 mV of its output before the event.
 
 | figure | limit | typical (tt) | worst (corner) | over the corners | source | bench | run |
 |---|---|---|---|---|---|---|---|
-| return after a -0.3 V and a +0.3 V step of one electrode's offset, to the restore's release and within 5 mV of the output before the step, with kf_restore | at most 50 ms | 6.06 to 6.08 ms | 6.08 ms (each corner) | 6.06 to 6.08 ms | extracted layout, logic in co-simulation | restore_cosim | signoff run |
+| return after a -0.3 V and a +0.3 V step of one electrode's offset with a 10 us edge, to the restore's release and within 5 mV of the output before the step, with kf_restore | at most 50 ms | 6.06 to 6.08 ms | 6.08 ms (each corner) | 6.06 to 6.08 ms | extracted layout, logic in co-simulation | restore_cosim | signoff run |
 | amplifying after power-up from 0 V in 10 us, 300 mV electrode offset, rst_n after 2 ms and the clock after 3 ms, with kf_restore | at most 50 ms | 14 ms | 40 ms (ss_cold) | 12 to 40 ms | extracted layout, logic in co-simulation | restore_cosim | signoff run |
 | summing-node CM below 650 mV after a start at vdd, with kf_restore | at most 50 ms | 0.39 ms | 1.63 ms (ss_cold) | 0.07 to 1.63 ms | extracted layout, logic in co-simulation | restore_cosim | signoff run |
 | restore high from the supply reaching 1.62 V until the clock starts | held | held | held | held at every corner | extracted layout, logic in co-simulation | restore_cosim | signoff run |
-| return after a +-0.3 V step to the release, sequence from a source | at most 50 ms | 6.01 to 6.02 ms | 6.02 ms (tt) | 6.01 to 6.02 ms | extracted layout | restore_step | signoff run |
+| return after a +-0.3 V step with a 10 us edge to the release, sequence from a source | at most 50 ms | 6.01 to 6.02 ms | 6.02 ms (tt) | 6.01 to 6.02 ms | extracted layout | restore_step | signoff run |
 | output step when the restore is released | at most 5 mV | 0.60 mV | 0.71 mV (ss_cold) | 0.39 to 0.71 mV | extracted layout | restore_step | signoff run |
 | amplifying after power-up, sequence from a source, 10 us ramp | at most 50 ms | 14 ms | 40 ms (ss_cold) | 12 to 40 ms | extracted layout | restore_powerup | signoff run |
 | the same with a 10 ms ramp | at most 50 ms | 8 ms | 37 ms (ss_cold) | 8 to 37 ms | extracted layout | restore_powerup_slow | signoff run |
@@ -143,6 +143,10 @@ The channel does not amplify while restore is high. After an event that raises s
 | current drawn from vcm | at most 0.1 uA | 0.075 uA | 0.083 uA (ff_hot) | 0.070 to 0.083 uA | schematic | satdet | signoff run |
 | sat response to a step out of the window | at most 100 us | 28.6 us | 28.6 us (tt) | 10.7 to 28.6 us | schematic | satdet | signoff run |
 | sat hold after the inputs return | 1.3 to 4.0 ms | 2.54 to 2.59 ms | 2.18 ms (ff_hot) | 2.18 to 2.59 ms | schematic | satdet | signoff run |
+
+At 85 C a +0.3 V step with a 1 us edge can bring the output back above vcm/4 before sat responds, because the forward-biased pseudo-resistor drains the summing node within microseconds. sat then stays low, no restore follows, and the channel returns through the pseudo-resistors with its high-pass time constant (R Cf, 0.47 s at ff_hot in the model bench of the full run), far outside the 50 ms of the return rows. The restore benches step with a 10 us edge, and at every corner they ran, those of `make crossings` included, sat rose and the restore followed.
+
+A full-swing low-frequency signal held at 85 C walks the summing-node CM down below sat's lower trip, because the pseudo-resistor's sum-side junction and channel conduct forward on every half-cycle in which their output is below the summing node; sat then rises and, with enable high, kf_restore blanks the channel.
 
 The co-simulation run takes 439 to 452 s of CPU at each corner with the product counts, so no count is shortened. Each detector releases about 25 mV beyond its trip point.
 

@@ -2,11 +2,11 @@
 
 Each pseudo-resistor has a restore device across it: a pfet_01v8_lvt (W 0.42 um, L 11 um) that shares the element's sum-side diffusion in its fb well, so it adds no junction to the summing node. Its gate is restore_gate, which kf_satdet drives from the channel's logic-level restore input. With restore high the device connects each summing node to its output through a few megaohms, and the summing nodes are back from any stuck state within a millisecond or two of the restore's start. The channel amplifies again once the restore ends. With restore low it is off and the channel is the pseudo-resistor channel of the rows, with its sub-hertz high-pass corner.
 
-kf_restore drives restore from sat on the 32.768 kHz clock. After a step or a start at vdd the sequence is sat rising, a detection delay of 1 ms (33 cycles), and a restore of 5 ms. At power-up the restore is held from power-on until sat has been low for 5 ms, and for at most 40 ms after the reset is released. kf_satdet holds sat for 2.2 to 2.6 ms after its inputs return, so that a short saturation is still seen. The restore_cosim run holds the channel with kf_restore in co-simulation; the short restore benches apply the same sequence from a source. The figures below are from the full `signoff run signoff/kurvefront.toml` of 2026-12-25 on the extracted core.
+kf_restore drives restore from sat on the 32.768 kHz clock. After a step or a start at vdd the sequence is sat rising, a detection delay of 1 ms (33 cycles), and a restore of 5 ms. At power-up the restore is held from power-on until sat has been low for 5 ms, and for at most 40 ms after the reset is released. kf_satdet holds sat for 2.2 to 2.6 ms after its inputs return at the sign-off corners, so that a short saturation is still seen. The restore_cosim run holds the channel with kf_restore in co-simulation; the short restore benches apply the same sequence from a source. The figures below are from the full `signoff run signoff/kurvefront.toml` of 2026-12-25 on the extracted core.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| restore_return | released and back within 5 mV of the output before a -0.3 V and a +0.3 V step of one electrode's offset, with kf_restore | at most 50 ms | 6.06 to 6.08 ms | 6.06 to 6.08 ms | 6.06 to 6.08 ms |
+| restore_return | released and back within 5 mV of the output before a -0.3 V and a +0.3 V step of one electrode's offset with a 10 us edge, with kf_restore | at most 50 ms | 6.06 to 6.08 ms | 6.06 to 6.08 ms | 6.06 to 6.08 ms |
 | restore_powerup | amplifying after the supply reaches 1.62 V, 10 us ramp, rst_n after 2 ms and the clock after 3 ms, with kf_restore | at most 50 ms | 14 ms | 40 ms | 12 ms |
 | restore_recover | summing-node CM below 650 mV after a start at vdd, with kf_restore | at most 50 ms | 0.39 ms | 1.63 ms | 0.07 ms |
 | restore_step_return | the same steps, sequence from a source | at most 50 ms | 6.015 ms | 6.013 to 6.015 ms | 6.014 ms |
